@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second review of the plan followed. Each finding below
+was shown with a failing case worked by hand. The table gives the fix now in the design and the bench or run that
+covers it, or the row of signoff/pending that says it is not covered yet.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Trim sets the die's median flip code, so the residual keeps the median of 128 cell differences
+       (0.111 sigma of one pair) plus rounding. At a 4 to 6 mV cell sigma only 83 to 94 % of dies land within
+       1 mV, and a trim bench without mismatch hides it.
+     - likely miss of trimmed_offset
+     - Cell sigma of 3.0 to 3.5 mV (a 30 kOhm rhigh unit near 1 x 20 um). The trim bench reads a stand-in pair
+       with 81 times the device area and its mismatch on.
+     - cellpair (cell_pair_sigma), trim (trimmed_offset)
+   * - R2
+     - The offset budget used per-device threshold figures and left out the length and width draws, which do
+       not shrink with area. A 30-sample estimate then exceeds 4 mV in 5 to 14 % of corners.
+     - likely miss of sa_offset_sigma
+     - Latch PMOS at L of 0.35 um or more, area spent on the PMOS pair, a 3.0 mV ceiling at the worst corner.
+     - saoffset (sa_offset_sigma); the 300-sample run at ss_cold and ff_hot is pending (``saoffset300``)
+   * - R3
+     - The selected cell's current flows through the tap switches, and a 2 kOhm switch with 4 % mismatch moves
+       each step by most of a step on real dies.
+     - likely miss of the ladder steps on silicon
+     - A stack of a tap switch and a group switch on each rail in every code, 91 Ohm at ss_cold, both rails
+       alike.
+     - ladder (ladder_step_low, ladder_step_high); the 30-sample ladder run is pending (``ladder_mismatch``)
+   * - R4
+     - 40 fF per latch node for kT/C noise takes 33 to 38 ns to settle from vss at ss_cold, past the sample
+       phase.
+     - margin
+     - At least 40 fF per latch node, and a budget on the differential settling error, not the absolute.
+     - read (``settle_error_mv`` printed at every corner); the .noise estimate is pending (``model``)
+   * - R5
+     - Without mismatch every pair is alike, so a swapped row line or a wrong column decode reads correctly.
+     - read_pattern blind
+     - Every read probes the addressed midpoints, the rest of its row and column, and the sense inputs.
+     - read (read_pattern_typical, read_pattern), fault swapped_rows
+   * - R6
+     - Ladder codes step 0.5 mV at 0.9 V, too coarse for 0.1 mV flip points, and flips beyond 31 codes never
+       flip.
+     - blocks the model rows
+     - The string's top is its own port vtop, bisected at the bracketing code up to 1.25 vdd.
+     - trim (bisection on vtop); model_flip_mean and model_flip_sigma are pending (``model``)
+   * - R7
+     - Q was valid only until the CLK edge at which the sequencer captures it, and collapses 0.2 to 0.4 ns after
+       it at ff_hot.
+     - margin, wrong flip codes
+     - A set-reset latch holds each decision until the next one resolves (a NAND latch behind identical
+       inverters since C1).
+     - read (Q checked 5 ns after the next CLK rise, ``clk_to_q_change_ns`` printed)
+   * - R8
+     - Statistical benches on the whole path take hours per row and planted faults time out.
+     - blocks every landing
+     - The trim bench runs a reduced path in one ngspice session per sample. Only the read bench runs fl_top.
+       Faults aim at short benches.
+     - The check times of the first whole sign-off run and one ss_cold sample of each statistical bench, in
+       Sign-off run times
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A NOR hold latch on the latch nodes gives them input capacitances that differ with the held bit, about
+       1 to 2 mV of offset that reverses with the previous decision.
+     - likely miss of the trimmed offset in use
+     - Identical inverters buffer both latch nodes into a NAND latch. The offset and trim benches search from
+       both previous decisions and report the worse.
+     - saoffset (sa_offset_sigma), saresolve, trim (trimmed_offset)
+   * - C2
+     - The trim bench bisected the residual through the stand-in pair that set the code, so the stand-in's own
+       difference cancelled and the row could not fail.
+     - trimmed_offset unable to fail
+     - The stand-in's difference at zero skew, read by .op, is subtracted. The code nearest the median flip
+       point is chosen, and the residual budget is 0.5 mV rms.
+     - trim (trimmed_offset), tests of the trim arithmetic
+   * - C3
+     - With the column buses reversed at the mux, the sense inputs sit on an unpowered pair's skew rails, which
+       still follow the sign of TRIM, so every read passes.
+     - read_pattern blind
+     - Every read also requires ina and inb to match the addressed midpoints within 2 mV.
+     - read (read_pattern_typical, read_pattern)
+   * - C4
+     - A bit whose flip point lies beyond code 31 reads the same at every code, and the sequencer has no result
+       for it.
+     - wrong class for the strongest bits
+     - The unused code minus zero means no flip in range, with the bit read at code 0 stored beside it. Both
+       polarities are checked in the sequencer bench.
+     - pending (``sequencer``, ``seqbench``)

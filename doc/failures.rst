@@ -1,0 +1,63 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and fix. Unless a row says otherwise, its figures come
+from transients of fl_phase and fl_sa behind fl_colmux (the sense amplifier fixture of benches/gen_sa.py)
+at tt, ss_cold and ff_hot, with inputs of +1 and -1 mV and no mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 30 20
+
+   * - Block
+     - Failure
+     - Cause
+     - Fix
+   * - fl_sa
+     - SE to Q took 4.6 to 5.0 ns at ss_cold with 1 mV at the input, against the 5 ns limit and the 3.5 ns
+       target.
+     - The cross-coupled PMOS (8/0.5 um) regenerate from a source-gate drive of only about 0.7 V at 0.9 V, and
+       each latch node carries 41 fF of cmim plus their gates.
+     - PMOS pair at 16/0.35 um (four fingers), which gives 3.5 to 3.9 ns at ss_cold and 0.2 to 1.5 ns at
+       tt and ff_hot.
+   * - fl_phase
+     - The DIS pulse lasted 10.3 ns at ss_cold and 6.5 ns at tt, eating the sample phase.
+     - An rppd of 300 um with 5 x 5 um cmim, followed by an inverter whose threshold moves with the corner.
+     - rppd of 185 um, for 3.0 ns at ff_hot, 3.7 ns at tt and 6.0 ns at ss_cold.
+   * - fl_phase
+     - SE rose 0.27 ns after the gates opened at ff_hot, under the 0.5 ns non-overlap of the plan.
+     - The single delay cell (dlygate4sd1) is hardly slower than the gate path at the fast corner.
+     - dlygate4sd3 followed by two inverters, for 0.53 ns at ff_hot, 0.68 ns at tt and 1.75 ns at ss_cold.
+   * - fl_cell
+     - The pair difference sigma was 2.56 mV at ss_cold (cellpair, 30 samples), under the 3.0 to 3.5 mV target
+       that the trimmed offset is budgeted on.
+     - The 1 x 20 um rhigh unit is larger than the kit's sheet mismatch needs for that sigma.
+     - A 0.8 x 16 um unit of the same 20 squares, for 3.28 mV at ss_cold (cellpair, 30 samples).
+   * - fl_ladder
+     - One read of the reduced path took 21 s at ss_cold, so the trim bench would have needed over three
+       minutes per sample.
+     - The tap decode used an and3 cell for each of the 64 tap switches, about 450 of the path's 780
+       transistors.
+     - A two-level tree on each rail: a tap switch on one of four shared low-bit lines and a group switch on
+       one of eight side-gated lines, 24 and 48 um wide so that the stack stays at 91 Ohm at ss_cold. The
+       inactive rail reaches tap 0 through a stack of the same two sizes.
+   * - fl_ladder
+     - Bisecting the string top at code 5 gave 0.17 mV at a top of 0.45 V and 1.52 mV at 0.675 V at ss_cold,
+       far from proportional, and some reads stopped with a time step too small.
+     - The string enable was a PMOS between vtop and the string, which turns off as the top falls towards its
+       threshold.
+     - The enable is an NMOS at the string's foot. Both rails take tap 0 from the foot, so its drop is common
+       to them, and the string stays linear in vtop down to zero.
+   * - trim bench
+     - The operating point of the reduced path failed in five of sixteen samples at ss_cold.
+     - The fifteen unselected cells of the selected column have their header on and their footer and access
+       off, so their dividers float up to vdd, and SPARSE loses the Newton iteration from a zero start.
+     - The bench solves with KLU. The read bench and the die read use KLU as well, which cut the analysis of
+       the first 2 ns of the whole path at tt from 17.4 s to 10.6 s.
+   * - read bench
+     - The operating point of the whole path failed at tt after ten minutes of gmin and source stepping.
+     - With CLK low at the start, SE powers the latch, whose DC solution is undecided. The NAND hold latch
+       is bistable as well.
+     - The read starts with the latch holding a 0, set by initial conditions on both latch nodes and both
+       hold-latch nodes.
+

@@ -1,0 +1,240 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import gen_sa
+import ngspice
+import saoffset
+import search
+from session import Session
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 0.9
+
+
+class FakeSession:
+    figures = Session.figures
+
+    def __init__(self, reply):
+        self.reply = reply
+        self.sent = []
+
+    def command(self, text):
+        self.sent.append(text)
+        return self.reply
+
+
+def test_decision_reads_q_against_qb():
+    assert saoffset.decision({"q": 0.9, "qb": 1e-9, "vdd": VDD}, "q", "qb", "vdd") is True
+    assert saoffset.decision({"q": 1e-9, "qb": 0.9, "vdd": VDD}, "q", "qb", "vdd") is False
+
+
+@pytest.mark.parametrize("figures", [{"q": 0.5, "qb": 0.4, "vdd": VDD}, {"q": 0.9, "vdd": VDD},
+                                     {"q": 0.9, "qb": 0.0, "vdd": 0.0}])
+def test_decision_refuses_an_undecided_or_missing_output(figures):
+    with pytest.raises(ngspice.SimulationError):
+        saoffset.decision(figures, "q", "qb", "vdd")
+
+
+@pytest.mark.parametrize("true_mv", [2.37, -2.37, 0.04, -30.2])
+def test_flip_point_known_answer(true_mv):
+    found = saoffset.flip_point(lambda mv: mv > true_mv, 0.0, saoffset.BRACKET_MV)
+    assert abs(found - true_mv) <= saoffset.TOLERANCE_MV / 2
+
+
+def test_flip_point_of_an_inverted_decision_is_the_same_point():
+    found = saoffset.flip_point(lambda mv: mv < 1.8, 0.0, saoffset.BRACKET_MV)
+    assert abs(found - 1.8) <= saoffset.TOLERANCE_MV / 2
+
+
+def test_flip_point_out_of_range_fails():
+    with pytest.raises(search.SearchError):
+        saoffset.flip_point(lambda mv: mv > 60.0, 0.0, saoffset.BRACKET_MV)
+
+
+def test_worse_keeps_the_larger_magnitude_and_its_sign_in_both_orders():
+    assert saoffset.worse(1.0, -2.5) == -2.5
+    assert saoffset.worse(-2.5, 1.0) == -2.5
+    assert saoffset.worse(3.0, -0.5) == 3.0
+    assert saoffset.worse(-0.5, 3.0) == 3.0
+
+
+@pytest.mark.parametrize("after1, after0", [(1.5, -2.5), (-2.5, 1.5), (0.7, 0.9)])
+def test_offsets_search_each_previous_decision(after1, after0):
+    points = {1: after1, 0: after0}
+    found1, found0, offset = saoffset.offsets(lambda previous, mv: mv > points[previous])
+    assert abs(found1 - after1) <= 0.05 and abs(found0 - after0) <= 0.05
+    assert offset == (found1 if abs(after1) >= abs(after0) else found0)
+
+
+def test_reader_sends_the_difference_and_previous_decision():
+    session = FakeSession("q_1 = 0.9\nqb_1 = 1e-09\nvdd_1 = 0.9\n")
+    reader = saoffset.Reader(session)
+    assert reader(0, -3.25) is True
+    sent = session.sent[0]
+    assert "alterparam d=-3.25m" in sent and "alterparam prev=0" in sent
+    assert f"at={saoffset.DECIDE_NS}n" in sent
+
+
+@pytest.mark.parametrize("reply", ["", "q_1 = 0.9\nvdd_1 = 0.9\n", "q_1 = garbled\nqb_1 = 0\nvdd_1 = 0.9\n"])
+def test_reader_refuses_a_missing_or_garbled_reply(reply):
+    with pytest.raises(ngspice.SimulationError):
+        saoffset.Reader(FakeSession(reply))(1, 0.0)
+
+
+def test_deck_uses_the_header_netlist_and_previous_decision():
+    text = saoffset.deck("/run/header.spice", "/run/cells.spice")
+    assert ".include /run/header.spice" in text and ".include /run/cells.spice" in text
+    assert "{prev*vdd}" in text and "{(1-prev)*vdd}" in text
+    assert "xsa ina inb samp sampb se dis q qb vdda 0 fl_sa" in text
+
+
+def test_saoffset_without_its_environment_exits_non_zero(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / "benches/saoffset.py")], cwd=tmp_path, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+
+
+def test_saoffset_with_a_broken_netlist_exits_non_zero(tmp_path):
+    (tmp_path / "header.spice").write_text(".param vdd=0.9\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+    done = subprocess.run([sys.executable, str(ROOT / "benches/saoffset.py")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert "offset_mv" not in done.stdout
+
+
+def test_input_steps_change_after_the_clock_rise():
+    a, b = gen_sa.inputs_steps([10, -4])
+    assert a == "va va_s 0 pwl(0 {vdd/4 + 5m} 101.5n {vdd/4 + 5m} 101.6n {vdd/4 - 2m})"
+    assert b == "vb vb_s 0 pwl(0 {vdd/4 - 5m} 101.5n {vdd/4 - 5m} 101.6n {vdd/4 + 2m})"
+
+
+def test_previous_sets_the_hold_latch_both_ways():
+    assert gen_sa.previous(1) == [".ic v(xsa.la)={vdd} v(xsa.lb)=0 v(xsa.hq)={vdd} v(xsa.hqb)=0"]
+    assert gen_sa.previous(0) == [".ic v(xsa.la)=0 v(xsa.lb)={vdd} v(xsa.hq)=0 v(xsa.hqb)={vdd}"]
+
+
+# the generated control blocks, run on ideal waveforms with known answers
+
+def edge(rising, at_ns, rise_ns=0.2):
+    low, high = (0.0, VDD) if rising else (VDD, 0.0)
+    return [(at_ns, low), (at_ns + rise_ns, high)]
+
+
+def pwl(points, start):
+    return "pwl(0 {:g} ".format(start) + " ".join(f"{t:g}n {v:g}" for t, v in points) + ")"
+
+
+def waves(se_ns, q_edges, la=None, lb=None, supply_ua=0.0):
+    """A deck of sources standing for the fixture: se rises at se_ns, q and qb switch at q_edges."""
+    se, q, qb = [], [], []
+    for at in se_ns:
+        se += [(at - 0.1, 0.0), (at + 0.1, VDD), (at + 40, VDD), (at + 40.2, 0.0)]
+    state = 0
+    for at, qb_delay in q_edges:
+        q += edge(not state, at)
+        qb += edge(state, at + qb_delay)
+        state = 1 - state
+    lines = ["* synthetic", f"vdd vdd 0 {VDD}", f"vse se 0 {pwl(se, 0.0)}", f"vq q 0 {pwl(q, 0.0)}",
+             f"vqb qb 0 {pwl(qb, VDD)}", f"vsa vdda 0 {VDD}", f"isink vdda 0 {supply_ua}u"]
+    lines += [".subckt fake", f"vla la 0 {pwl(la or [(1, 0)], 0.0)}", f"vlb lb 0 {pwl(lb or [(1, 0)], 0.0)}", ".ends",
+              "xsa fake"]
+    return lines
+
+
+def run_control(bench, lines, folder):
+    generated = gen_sa.BENCHES[bench]()
+    control = generated[generated.index(".control"):]
+    return ngspice.figures(ngspice.run("\n".join(lines + control), folder, bench))
+
+
+def test_sadelay_known_answer_and_the_later_output(tmp_path):
+    # read 0: se at 53 ns, q valid 3.1 ns later and qb 0.6 ns after q; read 1 slower by a nanosecond
+    found = run_control("sadelay", waves([53.0, 153.0], [(55.9, 0.6), (156.9, 0.6)]), tmp_path)
+    assert found["rising_ns"][-1] == pytest.approx(3.68, abs=0.03)
+    assert found["falling_ns"][-1] == pytest.approx(4.68, abs=0.03)
+    assert found["se_to_valid_ns"][-1] == pytest.approx(4.68, abs=0.03)
+
+
+def test_sadelay_picks_the_slower_read_in_the_other_order(tmp_path):
+    found = run_control("sadelay", waves([53.0, 153.0], [(57.9, 0.0), (155.9, 0.0)]), tmp_path)
+    assert found["se_to_valid_ns"][-1] == pytest.approx(5.08, abs=0.03)
+    assert found["falling_ns"][-1] == pytest.approx(3.08, abs=0.03)
+
+
+def test_sadelay_fails_when_q_never_changes(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        run_control("sadelay", waves([53.0, 153.0], []), tmp_path)
+
+
+def test_sadelay_fails_on_outputs_that_swap_the_wrong_way(tmp_path):
+    lines = waves([53.0, 153.0], [(55.9, 0.0), (156.9, 0.0)])
+    swapped = {"vq ": "vq qb 0", "vqb": "vqb q 0"}
+    lines = [swapped[line[:3]] + line[line.index(" 0 ") + 2:] if line[:3] in swapped else line for line in lines]
+    assert any(line.startswith("vqb q 0 pwl(0 0.9") for line in lines)
+    with pytest.raises(ngspice.SimulationError):
+        run_control("sadelay", lines, tmp_path)
+
+
+def split(at_ns, positive):
+    top = VDD if positive else 0.0
+    return [(at_ns - 3, 0.2), (at_ns, 0.2), (at_ns + 2, top)], [(at_ns - 3, 0.2), (at_ns, 0.2), (at_ns + 2, VDD - top)]
+
+
+def resolve_waves(first_right=True, second_right=True, parting=(1.0, 1.0)):
+    la0, lb0 = split(53.0 + parting[0], first_right)
+    la1, lb1 = split(153.0 + parting[1], not second_right)
+    q_edges = []
+    if first_right:
+        q_edges.append((57.0, 0.0))
+    if second_right and first_right:
+        q_edges.append((157.0, 0.0))
+    return waves([53.0, 153.0], q_edges, la=la0 + la1, lb=lb0 + lb1)
+
+
+def test_saresolve_both_right(tmp_path):
+    found = run_control("saresolve", resolve_waves(parting=(1.0, 1.5)), tmp_path)
+    assert found["both_correct"][-1] == 1
+    # |la - lb| reaches vdd/2 halfway up a 2 ns ramp from zero split
+    assert found["resolve_ns"][-1] == pytest.approx(2.5, abs=0.05)
+
+
+def test_saresolve_picks_the_slower_split_in_the_other_order(tmp_path):
+    found = run_control("saresolve", resolve_waves(parting=(1.5, 1.0)), tmp_path)
+    assert found["resolve_ns"][-1] == pytest.approx(2.5, abs=0.05)
+
+
+@pytest.mark.parametrize("first_right, second_right", [(True, False), (False, True)])
+def test_saresolve_one_wrong_read_is_not_correct(tmp_path, first_right, second_right):
+    found = run_control("saresolve", resolve_waves(first_right, second_right), tmp_path)
+    assert found["both_correct"][-1] == 0
+
+
+def test_saresolve_fails_when_se_never_rises(tmp_path):
+    lines = [line if not line.startswith("vse ") else "vse se 0 0" for line in resolve_waves()]
+    with pytest.raises(ngspice.SimulationError):
+        run_control("saresolve", lines, tmp_path)
+
+
+def energy_waves(supply_ua, flips=4):
+    q_edges = [(100 * read + 54.0, 0.0) for read in range(flips + 1)]
+    return waves([100 * read + 52.0 for read in range(5)], q_edges, supply_ua=supply_ua)
+
+
+def test_saenergy_known_answer(tmp_path):
+    found = run_control("saenergy", energy_waves(1.0), tmp_path)
+    # 1 uA from 0.9 V for the 100 ns of a bit
+    assert found["energy_fj"][-1] == pytest.approx(90.0, rel=0.01)
+    assert found["clock_to_q_ns"][-1] == pytest.approx(3.1, abs=0.05)
+
+
+def test_saenergy_fails_when_a_read_does_not_flip(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        run_control("saenergy", energy_waves(1.0, flips=3), tmp_path)

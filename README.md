@@ -1,0 +1,61 @@
+# Ferlatch
+
+Ferlatch is the 128-bit device-identity read path of a radio SoC on IHP SG13G2, built from sg13_lv devices
+for 0.9 to 1.32 V and -20 to 85 C. Each bit is the sign of the random mismatch between two small rhigh
+dividers. A column mux passes the selected pair to one voltage-latch sense amplifier, and an rppd ladder
+skews one side of the pair to trim the amplifier's offset and to find each bit's flip point in test.
+
+```
+ ROW[3:0] -> fl_rowdec -> row[15:0] ----------------+
+ COL[2:0] -> fl_coldec -> col[7:0], colb[7:0] --+   |
+ EN ---------+                                  v   v
+             |        skewa  +------------------------------+ bla[7:0]  +-----------+ ina  +-------+ Q, QB
+ TRIM[5:0] -> fl_ladder ---->| fl_array, 16 x 8 fl_cell     |---------->| fl_colmux |----->| fl_sa |------>
+ (sign, 5 bits)      skewb -->| pairs (A cell, B cell)       |---------->|  (NMOS)   |----->|       |
+                              +------------------------------+ blb[7:0]  +-----------+ inb  +-------+
+ CLK -> fl_phase -> dis, samp, sampb, se ---------------------------------------------------------^
+```
+
+## Results
+
+RESULTS
+
+## Use
+
+Two commands set up and run everything from a clone:
+
+| Command | What it does |
+|---|---|
+| `make die` | reads the identity bits of one sample die (mismatch seed 7, row 0) through fl_top at the typical corner and prints them (`SEED=`, `ROWS=0,1` choose others) |
+| `make test` | the unit tests, then `signoff run signoff/ferlatch.toml` whole |
+
+`.ci/run` installs what the project uses and runs `make test`. Python packages come from
+requirements.txt into build/venv.
+
+The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`,
+which judges every row of the specification at its corners. Its last line is the verdict. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
+(signoff/pending), which also names the parts not built yet.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 0.9 to 1.32 V |
+| clk | input | one read per period, 10 MHz, high for sampling |
+| en | input | enables the decoders, the ladder and the clock phases |
+| row[3:0], col[2:0] | input | address of the pair, changed after CLK rises |
+| trim[5:0] | input | ladder code, trim[5] the sign (1 skews the B side), static in use |
+| q, qb | output | the decision, q high when the A cell's midpoint is above the B cell's, held until the next decision resolves |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| circuits | one SPICE subcircuit per block, and the generator of fl_array |
+| benches | ngspice decks and command benches, with their generators and post scripts |
+| tools | sizing sweep, ngspice helpers, searches and the die read |
+| tables | gm/ID, switch and delay tables of the sg13_lv devices, written by tools/gmid.py |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| doc | design review, design failures and sign-off run times |
+| tests | unit tests, planted faults and test cases |
