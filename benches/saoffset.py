@@ -83,11 +83,13 @@ def main():
     text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     with Session(text, folder, name="saoffset") as session:
         reader = Reader(session)
-        after1, after0, offset = offsets(reader)
-    print(f"offset_after1_mv = {after1:.4f}")
-    print(f"offset_after0_mv = {after0:.4f}")
-    print(f"offset_mv = {offset:.4f}")
-    print(f"decisions = {reader.count}")
+        found = offsets(reader)
+    print("\n".join(report(*found, reader.count)))
+
+
+def report(after1, after0, offset, count):
+    return [f"offset_after1_mv = {after1:.4f}", f"offset_after0_mv = {after0:.4f}", f"offset_mv = {offset:.4f}",
+            f"previous_shift_mv = {after1 - after0:.4f}", f"decisions = {count}"]
 
 
 if __name__ == "__main__":

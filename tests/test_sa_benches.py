@@ -238,3 +238,10 @@ def test_saenergy_known_answer(tmp_path):
 def test_saenergy_fails_when_a_read_does_not_flip(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         run_control("saenergy", energy_waves(1.0, flips=3), tmp_path)
+
+
+def test_report_gives_the_shift_from_a_previous_0_to_a_previous_1():
+    lines = saoffset.report(1.0, 0.4, 1.0, 17)
+    assert "previous_shift_mv = 0.6000" in lines
+    assert "previous_shift_mv = -0.6000" in saoffset.report(0.4, 1.0, 1.0, 17)
+    assert "offset_mv = 1.0000" in lines and "decisions = 17" in lines
