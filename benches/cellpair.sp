@@ -46,6 +46,9 @@ xladder vdd vdd 0 en t0 t1 t2 t3 t4 t5 skewa skewb fl_ladder
 csa_a ina 0 50f
 csa_b inb 0 50f
 
+* KLU finds the operating point of the idle cells' floating dividers at fs_cold, where SPARSE stalls
+.option klu
+
 .control
 op
 let diff_mv = (v(ina) - v(inb)) * 1000

@@ -48,11 +48,12 @@ at tt, ss_cold and ff_hot, with inputs of +1 and -1 mV and no mismatch.
        threshold.
      - The enable is an NMOS at the string's foot. Both rails take tap 0 from the foot, so its drop is common
        to them, and the string stays linear in vtop down to zero.
-   * - trim bench
-     - The operating point of the reduced path failed in five of sixteen samples at ss_cold.
+   * - trim and cellpair benches
+     - The operating point of the reduced path failed in five of sixteen samples at ss_cold, and that of the
+       cellpair bench ran for over ten minutes per sample at fs_cold.
      - The fifteen unselected cells of the selected column have their header on and their footer and access
        off, so their dividers float up to vdd, and SPARSE loses the Newton iteration from a zero start.
-     - The bench solves with KLU. The read bench and the die read use KLU as well, which cut the analysis of
+     - Both benches solve with KLU, which took 6 s for a stalled fs_cold sample of cellpair. The read bench and the die read use KLU as well, which cut the analysis of
        the first 2 ns of the whole path at tt from 17.4 s to 10.6 s.
    * - read bench
      - The operating point of the whole path failed at tt after ten minutes of gmin and source stepping.
