@@ -20,6 +20,7 @@ COLUMN = 3
 CODES = 31
 TOLERANCE_MV = 0.1
 VTOP_MAX = 1.25
+WIDEN = 4
 LIMIT_MV = 1.0
 FALL_NS = 1
 DECIDE_NS = FALL_NS + 14
@@ -173,12 +174,18 @@ def flip(decide, difference, code_before, code_after, supply):
     else:
         low, high = supply * abs(inner) / abs(outer), supply
     at_high = decide(outer, high)
-    if decide(outer, low) == at_high:
-        # the selected cell's current through the taps leaves a gap of about 0.1 mV between the two codes
-        inner_mv, outer_mv = difference(inner, supply), difference(outer, low)
-        if outer != inner and decide(inner, supply) != at_high and abs(inner_mv - outer_mv) <= TOLERANCE_MV:
-            return 0.5 * (inner_mv + outer_mv)
+
+    # the selected cell's current through the taps does not scale with the top, so the bottom of the range
+    # may have to move down, below zero for a flip between code 0 and the first tap
+    for _ in range(WIDEN):
+        if decide(outer, low) != at_high:
+            break
+        if outer == inner:
+            raise search.SearchError(f"no flip at code {outer} up to a string top of {high:g} V")
+        low -= high - low
+    else:
         raise search.SearchError(f"no flip at code {outer} between string tops of {low:g} and {high:g} V")
+
     low_mv, high_mv = difference(outer, low), difference(outer, high)
     while abs(high_mv - low_mv) > TOLERANCE_MV:
         middle = 0.5 * (low + high)

@@ -27,12 +27,13 @@ xda la dis vss vss sg13_lv_nmos w=0.5u l=0.2u ng=1
 xdb lb dis vss vss sg13_lv_nmos w=0.5u l=0.2u ng=1
 
 * decision sensing
-* identical inverters load both latch nodes alike whatever is held; a weak pmos lifts their threshold
-* above the common-mode rise that both nodes share before they part
-xsa_n sa_n la vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xsa_p sa_n la vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-xsb_n sb_n lb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xsb_p sb_n lb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+* identical inverters load both latch nodes alike whatever is held. A weak nmos puts their threshold well
+* above the common mode, so they stay off and without gain until the nodes part. Near vdd/4 at ff_hot their
+* gain made the flip point follow the held bit.
+xsa_n sa_n la vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+xsa_p sa_n la vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsb_n sb_n lb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+xsb_p sb_n lb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * hold latch, set by la and reset by lb, both active low
 xhq hq sa_n hqb vdd vss sg13g2_nand2_1

@@ -61,4 +61,18 @@ at tt, ss_cold and ff_hot, with inputs of +1 and -1 mV and no mismatch.
        is bistable as well.
      - The read starts with the latch holding a 0, set by initial conditions on both latch nodes and both
        hold-latch nodes.
+   * - fl_sa
+     - The untrimmed flip point moved by 0.43 to 0.55 mV between a previous decision of 1 and of 0 at ff_hot
+       (saoffset, 30 samples in the first whole sign-off run), against 0.3 mV in sa_previous_decision.
+     - The sense inverters had a weak PMOS, so their threshold lay near the vdd/4 common mode at ff_hot. There
+       they had gain, and their Miller capacitance on the latch nodes followed the state of the hold latch.
+     - A weak, long NMOS (0.3/0.5 um) and a short PMOS (1/0.13 um) put the threshold well above the common
+       mode. The shift is 0.025 to 0.15 mV at ff_hot, and SE to valid fell from 3.85 to 3.64 ns at ss_cold.
+   * - trim bench
+     - 49 of 150 samples stopped in the first whole sign-off run, with no flip found between the string top
+       that gives the inner code's difference and vdd.
+     - The selected cell's current through the taps does not scale with the string top, so scaling the top
+       by the ratio of the codes lands short of the inner code's difference.
+     - The bottom of the bisection range moves down, by the width of the range each time and below zero for
+       a flip between code 0 and the first tap, until the decision differs.
 

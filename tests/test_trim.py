@@ -187,25 +187,25 @@ def test_trim_with_a_broken_netlist_exits_non_zero(tmp_path):
     assert "within_1mv" not in done.stdout
 
 
-class GapPath(FakePath):
-    """A ladder whose first tap sits 0.06 mV above code 0 even with the string top at zero."""
+class OffsetPath(FakePath):
+    """A ladder whose taps carry the selected cell's current, a fixed 0.13 mV per code whatever the top."""
 
     def difference(self, code, vtop):
-        gap = 0.06 * (1 if code > 0 else -1 if code < 0 else 0)
-        return self.own + code * self.step * vtop / VDD + gap
+        return self.own + code * (self.step * vtop / VDD + 0.13)
 
 
-def test_flip_inside_the_first_tap_gap_is_its_midpoint():
-    path = GapPath(-0.03, 0.0)
-    point = trim.flip(lambda code, vtop: path.decide(1, code, vtop), path.difference, 0, 1, VDD)
-    assert point == pytest.approx(0.03, abs=trim.TOLERANCE_MV / 2)
+@pytest.mark.parametrize("offset, before, after", [(-0.05, 0, 1), (0.05, 0, -1), (-1.8, 2, 3), (1.8, -2, -3)])
+def test_flip_widens_the_string_top_range_below_the_inner_code(offset, before, after):
+    path = OffsetPath(offset, 0.0)
+    point = trim.flip(lambda code, vtop: path.decide(1, code, vtop), path.difference, before, after, VDD)
+    assert point == pytest.approx(-offset, abs=trim.TOLERANCE_MV / 2)
 
 
-def test_flip_of_a_wide_gap_fails():
-    class WideGap(GapPath):
-        def difference(self, code, vtop):
-            return super().difference(code, vtop) * 3
+def test_flip_at_a_code_whose_decision_never_changes_fails():
+    class Stuck(FakePath):
+        def decide(self, previous, code, vtop):
+            return code > 1
 
-    path = WideGap(-0.1, 0.0)
+    path = Stuck(0.0, 0.0)
     with pytest.raises(search.SearchError):
-        trim.flip(lambda code, vtop: path.decide(1, code, vtop), path.difference, 0, 1, VDD)
+        trim.flip(lambda code, vtop: path.decide(1, code, vtop), path.difference, 1, 2, VDD)
