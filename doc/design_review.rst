@@ -23,7 +23,8 @@ Plan review
        1 mV, and a trim bench without mismatch hides it.
      - likely miss of trimmed_offset
      - Cell sigma of 3.0 to 3.5 mV (a 30 kOhm rhigh unit near 1 x 20 um). The trim bench reads a stand-in pair
-       with 81 times the device area and its mismatch on.
+       with 81 times the device area and its mismatch on. The trim bench then showed 3.27 mV to be too large
+       (see Design failures), and the unit of 0.9 x 18 um gives 2.87 mV.
      - cellpair (cell_pair_sigma), trim (trimmed_offset)
    * - R2
      - The offset budget used per-device threshold figures and left out the length and width draws, which do
@@ -43,7 +44,8 @@ Plan review
        phase.
      - margin
      - At least 40 fF per latch node, and a budget on the differential settling error, not the absolute.
-     - read (``settle_error_mv`` printed at every corner); the .noise estimate is pending (``model``)
+     - read (``settle_error_mv`` printed at every corner), over the 0.05 mV budget at three corners and
+       pending (``settle_budget``); the .noise estimate is pending (``model``)
    * - R5
      - Without mismatch every pair is alike, so a swapped row line or a wrong column decode reads correctly.
      - read_pattern blind

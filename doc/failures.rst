@@ -75,4 +75,12 @@ at tt, ss_cold and ff_hot, with inputs of +1 and -1 mV and no mismatch.
        by the ratio of the codes lands short of the inner code's difference.
      - The bottom of the bisection range moves down, by the width of the range each time and below zero for
        a flip between code 0 and the first tap, until the decision differs.
+   * - fl_cell
+     - trimmed_offset reached 0.933 at fs_cold in the second whole sign-off run, two samples of 30 outside
+       1 mV, against 0.95. The residual's spread was 0.48 mV rms at tt (trim, 30 samples).
+     - The die's median pair, which the stand-in represents, spread 0.42 mV with a pair sigma of 3.27 mV. With
+       the rounding to the nearest code and up to 0.25 mV between the two previous decisions, one sample in 30
+       already lay near 1 mV.
+     - A 0.9 x 18 um unit of the same 20 squares, for a pair sigma of 2.87 mV at ss_cold and fs_cold
+       (cellpair, 30 samples), which still clears the 2 mV of cell_pair_sigma.
 

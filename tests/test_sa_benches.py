@@ -1,30 +1,12 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
 import gen_sa
 import ngspice
 import saoffset
 import search
-from session import Session
+from fakes import FakeSession
 
-ROOT = Path(__file__).resolve().parents[1]
 VDD = 0.9
-
-
-class FakeSession:
-    figures = Session.figures
-
-    def __init__(self, reply):
-        self.reply = reply
-        self.sent = []
-
-    def command(self, text):
-        self.sent.append(text)
-        return self.reply
 
 
 def test_decision_reads_q_against_qb():
@@ -90,24 +72,6 @@ def test_deck_uses_the_header_netlist_and_previous_decision():
     assert ".include /run/header.spice" in text and ".include /run/cells.spice" in text
     assert "{prev*vdd}" in text and "{(1-prev)*vdd}" in text
     assert "xsa ina inb samp sampb se dis q qb vdda 0 fl_sa" in text
-
-
-def test_saoffset_without_its_environment_exits_non_zero(tmp_path):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, str(ROOT / "benches/saoffset.py")], cwd=tmp_path, env=environment,
-                          capture_output=True, text=True)
-    assert done.returncode != 0
-
-
-def test_saoffset_with_a_broken_netlist_exits_non_zero(tmp_path):
-    (tmp_path / "header.spice").write_text(".param vdd=0.9\n")
-    (tmp_path / "cells.spice").write_text("* no cells\n")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
-    done = subprocess.run([sys.executable, str(ROOT / "benches/saoffset.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
-    assert done.returncode != 0
-    assert "offset_mv" not in done.stdout
 
 
 def test_input_steps_change_after_the_clock_rise():

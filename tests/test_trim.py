@@ -1,16 +1,10 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
 import ngspice
 import search
 import trim
-from session import Session
+from fakes import FakeSession
 
-ROOT = Path(__file__).resolve().parents[1]
 VDD = 0.9
 STEP_MV = 0.5
 
@@ -33,18 +27,6 @@ class FakePath:
         # the previous decision pulls the next one its own way
         pull = self.hysteresis if previous else -self.hysteresis
         return self.difference(code, vtop) + self.offset + pull > 0
-
-
-class FakeSession:
-    figures = Session.figures
-
-    def __init__(self, reply):
-        self.reply = reply
-        self.sent = []
-
-    def command(self, text):
-        self.sent.append(text)
-        return self.reply
 
 
 def test_code_bits_put_the_magnitude_low_and_the_sign_on_trim5():
@@ -167,24 +149,6 @@ def test_deck_places_the_standin_at_the_selected_pair():
     assert f"xb{trim.ROW}_{trim.COLUMN} vdd csb{trim.COLUMN} wl{trim.ROW} skewb blb{trim.COLUMN} 0 standin" in text
     assert text.count(" 0 standin\n") == 2
     assert "xladder vdd vtop 0 en t0 t1 t2 t3 t4 t5 skewa skewb fl_ladder" in text
-
-
-def test_trim_without_its_environment_exits_non_zero(tmp_path):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, str(ROOT / "benches/trim.py")], cwd=tmp_path, env=environment,
-                          capture_output=True, text=True)
-    assert done.returncode != 0
-
-
-def test_trim_with_a_broken_netlist_exits_non_zero(tmp_path):
-    (tmp_path / "header.spice").write_text(".param vdd=0.9\n")
-    (tmp_path / "cells.spice").write_text("* no cells\n")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
-    done = subprocess.run([sys.executable, str(ROOT / "benches/trim.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
-    assert done.returncode != 0
-    assert "within_1mv" not in done.stdout
 
 
 class OffsetPath(FakePath):

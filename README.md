@@ -16,9 +16,40 @@ skews one side of the pair to trim the amplifier's offset and to find each bit's
  CLK -> fl_phase -> dis, samp, sampb, se ---------------------------------------------------------^
 ```
 
+## Operation
+
+A read takes one CLK period of 100 ns. ROW, COL and TRIM change just after CLK rises. A DIS pulse of 3 to
+6 ns first clears both latch nodes, then the input gates conduct for the rest of the high phase, and each latch
+node follows its bitline through the column mux. When CLK falls the gates turn off, and SE rises 0.5 to 1.8 ns
+later. The cross-coupled pair regenerates from SE, and identical inverters pass the decision to a NAND latch,
+which holds Q and QB until the next decision resolves, 50 to 55 ns after the next CLK rise.
+
+TRIM adds a skew of about vdd/1800 per code at the bitline to the A side (trim[5] low) or the B side (trim[5] high).
+In use it is static and set to the die's median flip code, which cancels the amplifier's offset. In test the
+sweep of TRIM finds each bit's flip point.
+
+## Verification
+
+| Bench | Kind | Rows |
+|---|---|---|
+| read | deck on fl_top, 16 reads over every row and column at TRIM of +-24 | read_pattern_typical, read_pattern, read_current |
+| cellpair | deck, one pair through the column mux | cell_pair_sigma |
+| saoffset | command, fl_sa behind fl_colmux, bisected after a 1 and after a 0 | sa_offset_sigma, sa_previous_decision |
+| saresolve, sadelay, saenergy | decks on the same fixture | sa_resolve_10mv, se_to_valid, sa_energy |
+| ladder | deck, 63 codes by DC sweep through a selected pair | ladder_step_low, ladder_step_high |
+| trim | command on the reduced path with a stand-in pair of 81 times the device area | trimmed_offset |
+
+The planted fault swapped_rows (tests/faults) crosses two row lines of fl_array, and read_pattern_typical
+must catch it. The unit tests (`make unit`) cover the measurement code of the benches.
+
 ## Results
 
-RESULTS
+The table is signoff's spec table from the whole run of `signoff run signoff/ferlatch.toml` on
+25 December 2026, which ended SIGNOFF OPEN. Every figure comes from the schematic with estimated wire
+loads, because no block is drawn yet. Rows marked extracted by the specification are judged on the schematic
+until the sense amplifier is drawn, and rows not built yet are listed in signoff/pending.
+
+TABLE
 
 ## Use
 
