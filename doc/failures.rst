@@ -67,7 +67,8 @@ at tt, ss_cold and ff_hot, with inputs of +1 and -1 mV and no mismatch.
      - The sense inverters had a weak PMOS, so their threshold lay near the vdd/4 common mode at ff_hot. There
        they had gain, and their Miller capacitance on the latch nodes followed the state of the hold latch.
      - A weak, long NMOS (0.3/0.5 um) and a short PMOS (1/0.13 um) put the threshold well above the common
-       mode. The shift is 0.025 to 0.15 mV at ff_hot, and SE to valid fell from 3.85 to 3.64 ns at ss_cold.
+       mode. The shift is -0.05 to 0.25 mV over the five corners in the second whole run, and SE to valid
+       fell from 3.85 to 3.64 ns at ss_cold.
    * - trim bench
      - 49 of 150 samples stopped in the first whole sign-off run, with no flip found between the string top
        that gives the inner code's difference and vdd.

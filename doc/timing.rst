@@ -3,8 +3,8 @@ Sign-off run times
 
 The whole sign-off, ``signoff run signoff/ferlatch.toml``, runs every bench at its corners on 8 cores. The
 first whole run took 42 min 50 s of wall time and 247 min of CPU time, and every time below comes from it.
-In that run 49 of the 150 trim samples stopped early (see Design failures), so the trim bench runs somewhat
-longer now.
+In that run 49 of the 150 trim samples stopped early (see Design failures). The second whole run, in which
+every trim sample ran to the end, took 42 min 47 s, with 1944 s in spec and 621 s in faults.
 
 Checks
 ------

@@ -24,9 +24,9 @@ node follows its bitline through the column mux. When CLK falls the gates turn o
 later. The cross-coupled pair regenerates from SE, and identical inverters pass the decision to a NAND latch,
 which holds Q and QB until the next decision resolves, 50 to 55 ns after the next CLK rise.
 
-TRIM adds a skew of about vdd/1800 per code at the bitline to the A side (trim[5] low) or the B side (trim[5] high).
-In use it is static and set to the die's median flip code, which cancels the amplifier's offset. In test the
-sweep of TRIM finds each bit's flip point.
+TRIM adds a skew of about vdd/1800 per code at the bitline to the A side (trim[5] low) or the B side
+(trim[5] high). In use it is static and set to the die's median flip code, which cancels the amplifier's
+offset. In test the sweep of TRIM finds each bit's flip point.
 
 ## Verification
 
@@ -44,12 +44,30 @@ must catch it. The unit tests (`make unit`) cover the measurement code of the be
 
 ## Results
 
-The table is signoff's spec table from the whole run of `signoff run signoff/ferlatch.toml` on
-25 December 2026, which ended SIGNOFF OPEN. Every figure comes from the schematic with estimated wire
-loads, because no block is drawn yet. Rows marked extracted by the specification are judged on the schematic
-until the sense amplifier is drawn, and rows not built yet are listed in signoff/pending.
+The table is taken from signoff's spec table of the whole `signoff run signoff/ferlatch.toml` in the
+CI run (`.ci/run`) on a clean clone on 25 December 2026. Every figure comes from the schematic with estimated
+wire loads, because no block is drawn yet. Rows marked extracted by the specification are judged on the
+schematic until the sense amplifier is drawn, and rows not built yet are listed in signoff/pending.
 
-TABLE
+| Row | Figure | Limit | Worst | At | Status |
+|---|---|---|---|---|---|
+| read_pattern_typical | bits read wrong, tt | at most 0 | 0 | tt | met |
+| read_pattern | bits read wrong, every corner | at most 0 | 0 | all five | met |
+| read_current | average supply current, 1.2 V, 10 MHz | at most 100 uA | 74.6 uA | tt | met |
+| cell_pair_sigma | cell-pair difference sigma, 0.9 V | at least 2 mV | 2.85 mV | ff_hot | met |
+| sa_offset_sigma | untrimmed offset sigma, 0.9 V | at most 4 mV | 2.31 mV | ff_hot | met |
+| sa_resolve_10mv | share resolving +-10 mV, 0.9 V | at least 0.95 | 1 | every corner | met |
+| trimmed_offset | share within 1 mV after trim, 0.9 V | at least 0.95 | 0.967 | ss_cold | met |
+| se_to_valid | SE to valid output, ss_cold | at most 5 ns | 3.64 ns | ss_cold | met |
+| sa_energy | energy per bit, 1.2 V (stretch) | at most 400 fJ | 780 fJ | tt | missed |
+| ladder_step_low | smallest step / (vdd/1800) | at least 0.75 | 0.946 | ss_cold | met |
+| ladder_step_high | largest step / (vdd/1800) | at most 1.25 | 1.147 | ff_hot | met |
+| sa_previous_decision | flip-point shift, previous 1 against 0 | within +-0.3 mV | 0.25 mV | fs_cold | met |
+| model_flip_mean, model_flip_sigma | model against transistor flip points | within 0.5 mV |  |  | not built |
+| bit_stability | bits stable across corners (stretch) | at least 0.9 |  |  | not built |
+| sequencer rows | sequencer bench, reset, slack, routing |  |  |  | not built |
+
+Statistical rows use 30 fixed mismatch seeds at each corner. The planted fault swapped_rows was caught.
 
 ## Use
 
