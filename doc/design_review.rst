@@ -36,7 +36,7 @@ Plan review
      - The selected cell's current flows through the tap switches, and a 2 kOhm switch with 4 % mismatch moves
        each step by most of a step on real dies.
      - likely miss of the ladder steps on silicon
-     - A stack of a tap switch and a group switch on each rail in every code, 91 Ohm at ss_cold, both rails
+     - A stack of a tap switch and a group switch on each rail in every code, 91 Ohm at ss_cold by the switch table, both rails
        alike.
      - ladder (ladder_step_low, ladder_step_high); the 30-sample ladder run is pending (``ladder_mismatch``)
    * - R4

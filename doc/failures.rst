@@ -39,7 +39,7 @@ at tt, ss_cold and ff_hot, with inputs of +1 and -1 mV and no mismatch.
      - The tap decode used an and3 cell for each of the 64 tap switches, about 450 of the path's 780
        transistors.
      - A two-level tree on each rail: a tap switch on one of four shared low-bit lines and a group switch on
-       one of eight side-gated lines, 24 and 48 um wide so that the stack stays at 91 Ohm at ss_cold. The
+       one of eight side-gated lines, 24 and 48 um wide so that the stack stays at 91 Ohm at ss_cold by the switch table. The
        inactive rail reaches tap 0 through a stack of the same two sizes.
    * - fl_ladder
      - Bisecting the string top at code 5 gave 0.17 mV at a top of 0.45 V and 1.52 mV at 0.675 V at ss_cold,

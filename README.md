@@ -23,6 +23,8 @@ A read takes one CLK period of 100 ns. ROW, COL and TRIM change just after CLK r
 node follows its bitline through the column mux. When CLK falls the gates turn off, and SE rises 0.5 to 1.8 ns
 later. The cross-coupled pair regenerates from SE, and identical inverters pass the decision to a NAND latch,
 which holds Q and QB until the next decision resolves, 50 to 55 ns after the next CLK rise.
+The DIS and SE timings come from transients of fl_phase and fl_sa on the sense amplifier fixture at tt,
+ss_cold and ff_hot (see Design failures), and the hold time from the read bench in the CI run below.
 
 TRIM adds a skew of about vdd/1800 per code at the bitline to the A side (trim[5] low) or the B side
 (trim[5] high). In use it is static and set to the die's median flip code, which cancels the amplifier's
