@@ -2,20 +2,36 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 SEED ?= 7
+CONFIGS := signoff/ferlatch.toml signoff/sa.toml
 ROWS ?= 0
 
-.PHONY: die test unit signoff tables generated clean
+.PHONY: die test unit signoff gds picture crossings longruns saoffset300 trim300 cellpair300 ladder30 tables generated clean
 
 die: $(VENV)/ready
 	$(RUN) python3 tools/read_die.py --seed $(SEED) --rows $(ROWS)
 
-test: unit signoff
+test: gds unit signoff
 
 unit: $(VENV)/ready
 	$(RUN) python3 -m pytest -q tests
 
 signoff: $(VENV)/ready
-	$(RUN) signoff run signoff/ferlatch.toml
+	status=0; for config in $(CONFIGS); do $(RUN) signoff run $$config || status=1; done; exit $$status
+
+gds: $(VENV)/ready
+	$(RUN) python3 layout/fl_sa.py build/gds/fl_sa.gds
+
+picture: gds
+	$(RUN) python3 layout/picture.py build/gds/fl_sa.gds doc/fl_sa_layout.png
+
+crossings: $(VENV)/ready
+	$(RUN) python3 tools/crossings.py
+
+longruns: $(VENV)/ready
+	$(RUN) python3 tools/longruns.py
+
+saoffset300 trim300 cellpair300 ladder30: $(VENV)/ready
+	$(RUN) python3 tools/longruns.py $@
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv --system-site-packages $(VENV)
@@ -29,6 +45,7 @@ generated:
 	$(PYTHON) circuits/gen_array.py > circuits/fl_array.sp
 	$(PYTHON) benches/gen_read.py > benches/read.sp
 	for bench in saresolve sadelay saenergy; do $(PYTHON) benches/gen_sa.py $$bench > benches/$$bench.sp; done
+	for bench in cellpair ladder; do $(PYTHON) benches/gen_path.py $$bench > benches/$$bench.sp; done
 
 clean:
-	rm -rf build spec
+	rm -rf build

@@ -4,6 +4,11 @@ python3 benches/gen_sa.py saresolve > benches/saresolve.sp   (likewise sadelay a
 """
 
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+import latch  # noqa: E402
 
 PERIOD_NS = 100
 HIGH_NS = 50
@@ -15,7 +20,10 @@ SOURCE_LENGTH_UM = 15
 IDLE_LENGTH_UM = 22
 BITLINE_FF = 40
 LOAD_FF = 10
+PHASE_WIRE_FF = 5
 STEP_NS = 0.1
+FALL_NS = 1
+DECIDE_NS = FALL_NS + 14
 
 RESOLVE_MV = 10
 DELAY_MV = 1
@@ -47,7 +55,19 @@ def inputs_steps(differences_mv):
     return [f"va va_s 0 pwl({' '.join(a)})", f"vb vb_s 0 pwl({' '.join(b)})"]
 
 
-def fixture(input_lines):
+def clock(sample_first=False):
+    """The bench clock through its source resistance: reads that start with CLK rising, or a decision that
+    starts in the sample phase from the operating point and falls at FALL_NS."""
+    if sample_first:
+        low = PERIOD_NS - HIGH_NS - EDGE_PS / 1000
+        source = f"vclk clk_s 0 pulse({{vdd}} 0 {FALL_NS}n {EDGE_PS}p {EDGE_PS}p {low:g}n {PERIOD_NS}n)"
+    else:
+        high = HIGH_NS - EDGE_PS / 1000
+        source = f"vclk clk_s 0 pulse(0 {{vdd}} {START_NS}n {EDGE_PS}p {EDGE_PS}p {high:g}n {PERIOD_NS}n)"
+    return [source, "rclk clk_s clk 200"]
+
+
+def fixture(input_lines, sample_first=False):
     """The sense amplifier behind the column mux, one column selected, clocked through fl_phase."""
     out = ["vdd vdd 0 {vdd}", "* fl_phase and fl_sa have their own supply, so that their energy can be read",
            "vsa vdda 0 {vdd}", ""]
@@ -71,27 +91,28 @@ def fixture(input_lines):
         out.append(f"rcol{column} {'col_s' if column == COLUMN else '0'} col{column} 1k")
     out.append("")
     out.append("* clock and enable")
-    width = HIGH_NS - EDGE_PS / 1000
-    out.append(f"vclk clk_s 0 pulse(0 {{vdd}} {START_NS}n {EDGE_PS}p {EDGE_PS}p {width:g}n {PERIOD_NS}n)")
-    out.append("rclk clk_s clk 200")
+    out += clock(sample_first)
     out.append("ven en_s 0 {vdd}")
     out.append("ren en_s en 1k")
     out.append("")
     columns = " ".join(f"bla{c}" for c in range(COLUMNS)) + " " + " ".join(f"blb{c}" for c in range(COLUMNS))
     selects = " ".join(f"col{c}" for c in range(COLUMNS))
     out.append(f"xmux {columns} {selects} ina inb 0 fl_colmux")
-    out.append("xphase clk en dis samp sampb se vdda 0 fl_phase")
-    out.append("xsa ina inb samp sampb se dis q qb vdda 0 fl_sa")
-    out.append(f"cq q 0 {LOAD_FF}f")
-    out.append(f"cqb qb 0 {LOAD_FF}f")
+    out += amplifier()
     return out
+
+
+def amplifier(supply="vdda"):
+    """fl_phase driving fl_sa over estimated wires, as fl_top places them, and the output loads."""
+    lines = [f"xphase clk en dis samp sampb se {supply} 0 fl_phase", "* wires from fl_phase to fl_sa, estimated"]
+    lines += [f"cw{net} {net} 0 {PHASE_WIRE_FF}f" for net in ("se", "samp", "sampb", "dis")]
+    return lines + [f"xsa ina inb samp sampb se dis q qb {supply} 0 fl_sa",
+                    f"cq q 0 {LOAD_FF}f", f"cqb qb 0 {LOAD_FF}f"]
 
 
 def previous(bit):
     """Initial conditions as if the read before had decided bit (0, 1 or the name of a 0/1 parameter)."""
-    high, low = (f"{{{bit}*vdd}}", f"{{(1-{bit})*vdd}}") if isinstance(bit, str) else \
-        (("{vdd}", "0") if bit else ("0", "{vdd}"))
-    return [f".ic v(xsa.la)={high} v(xsa.lb)={low} v(xsa.hq)={high} v(xsa.hqb)={low}"]
+    return [latch.initial("xsa", bit)]
 
 
 def read_start(read):

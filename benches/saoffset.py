@@ -1,4 +1,4 @@
-"""Input offset of fl_sa behind fl_colmux, bisected after a previous decision of 1 and of 0."""
+"""Input offset of fl_sa behind fl_colmux, searched after a previous decision of 1 and of 0."""
 
 import os
 import sys
@@ -7,89 +7,73 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "tools"), str(ROOT / "benches")]
 
+import decision  # noqa: E402
 import gen_sa  # noqa: E402
+import latch  # noqa: E402
 import ngspice  # noqa: E402
 import search  # noqa: E402
 from session import Session  # noqa: E402
 
-BRACKET_MV = 12.0
-WIDE_MV = 48.0
-NEAR_MV = 1.6
-TOLERANCE_MV = 0.1
-DECIDE_NS = gen_sa.START_NS + gen_sa.HIGH_NS + 20
+STEP_MV = 4.0
+WIDEST_MV = 48.0
 MAX_STEP_NS = 1.0
+# trapezoidal steps at the tight tolerance moved flip points by under 0.02 mV from gear at the same
+# tolerance in the fixture, and run faster on the reduced path
+OPTIONS = ".options reltol=1e-4 method=trap"
 
 
 def deck(header, netlist):
-    lines = ["* saoffset", f".include {header}", f".include {netlist}", ".param d=0 prev=1"]
-    lines += gen_sa.fixture(gen_sa.inputs_constant())
-    lines += gen_sa.previous("prev")
+    lines = ["* saoffset", f".include {header}", f".include {netlist}", OPTIONS, ".param prev=1"]
+    lines += gen_sa.fixture(["va va_s 0 {vdd/4}", "vb vb_s 0 {vdd/4}"], sample_first=True)
+    lines.append(latch.initial("xsa", "prev", latch=False))
     return "\n".join(lines + [".end"]) + "\n"
 
 
-def decision(figures, q, qb, vdd):
-    """True when q is high and qb low, from the figures printed under those names."""
-    try:
-        q_level, qb_level, supply = figures[q], figures[qb], figures[vdd]
-    except KeyError as missing:
-        raise ngspice.SimulationError(f"no figure {missing} in the output") from None
-    if supply <= 0:
-        raise ngspice.SimulationError(f"supply reads {supply:g} V")
-    if abs(q_level - qb_level) < supply / 2:
-        raise ngspice.SimulationError(f"undecided: q {q_level:g} V, qb {qb_level:g} V")
-    return q_level > qb_level
+def offsets(place):
+    """(after 1, after 0, worse), where place(previous, mv) reads one decision as a search.Point."""
+    after1 = search.find_flip(lambda mv: place(1, mv), 0.0, STEP_MV, widest=WIDEST_MV)
+
+    # the previous decision moves the flip by a fraction of the tolerance, so the second search starts at
+    # the first one's result
+    after0 = search.find_flip(lambda mv: place(0, mv), after1, search.TOLERANCE_MV, widest=WIDEST_MV)
+    return after1, after0, search.worse(after1, after0)
 
 
-def flip_point(decide, center, half_width):
-    """Input difference in mV where decide() changes, looked for near center, then over +-WIDE_MV."""
-    try:
-        return search.bisect(decide, center - half_width, center + half_width, TOLERANCE_MV)
-    except search.SearchError:
-        return search.bisect(decide, -WIDE_MV, WIDE_MV, TOLERANCE_MV)
+class Amplifier:
+    """fl_sa in its fixture, one session: inputs set by alter, the previous decision by a parameter."""
 
-
-def worse(first, second):
-    return first if abs(first) >= abs(second) else second
-
-
-def offsets(decide):
-    """(after 1, after 0, worse), where decide(previous, mv) reads one decision."""
-    after1 = flip_point(lambda mv: decide(1, mv), 0.0, BRACKET_MV)
-
-    # hysteresis is small, so the second search starts close to the first
-    after0 = flip_point(lambda mv: decide(0, mv), after1, NEAR_MV)
-    return after1, after0, worse(after1, after0)
-
-
-class Reader:
     def __init__(self, session):
         self.session = session
         self.count = 0
+        self.previous = 1
+        out = session.command("op\nlet supply = v(vdd)\nprint supply")
+        self.supply = decision.figure(session.figures(out), "supply")
 
-    def __call__(self, previous, mv):
+    def place(self, previous, mv):
+        lines = []
+        if previous != self.previous:
+            lines += [f"alterparam prev={previous}", "reset"]
+            self.previous = previous
+        lines += [f"alter @va[dc] = {self.supply / 4 + mv / 2000:.9g}",
+                  f"alter @vb[dc] = {self.supply / 4 - mv / 2000:.9g}"]
+        self.session.command("\n".join(lines))
         self.count += 1
-        n = self.count
-        at = f"at={DECIDE_NS}n"
-        out = self.session.command("\n".join([
-            f"alterparam d={mv:.6g}m", f"alterparam prev={previous}", "reset",
-            f"tran 0.1n {DECIDE_NS}n 0 {MAX_STEP_NS}n",
-            f"meas tran q_{n} find v(q) {at}", f"meas tran qb_{n} find v(qb) {at}",
-            f"meas tran vdd_{n} find v(vdd) {at}"]))
-        return decision(self.session.figures(out), f"q_{n}", f"qb_{n}", f"vdd_{n}")
+        reading = decision.read(self.session, self.count, gen_sa.DECIDE_NS, MAX_STEP_NS)
+        return search.Point(mv, reading.high, reading.soft_mv)
+
+
+def report(after1, after0, offset, count):
+    return [f"offset_after1_mv = {after1:.4f}", f"offset_after0_mv = {after0:.4f}", f"offset_mv = {offset:.4f}",
+            f"previous_shift_mv = {after1 - after0:.4f}", f"decisions = {count}"]
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     with Session(text, folder, name="saoffset") as session:
-        reader = Reader(session)
-        found = offsets(reader)
-    print("\n".join(report(*found, reader.count)))
-
-
-def report(after1, after0, offset, count):
-    return [f"offset_after1_mv = {after1:.4f}", f"offset_after0_mv = {after0:.4f}", f"offset_mv = {offset:.4f}",
-            f"previous_shift_mv = {after1 - after0:.4f}", f"decisions = {count}"]
+        amplifier = Amplifier(session)
+        found = offsets(amplifier.place)
+    print("\n".join(report(*found, amplifier.count)))
 
 
 if __name__ == "__main__":

@@ -16,5 +16,10 @@ xladder vdd vdd vss en trim0 trim1 trim2 trim3 trim4 trim5 skewa skewb fl_ladder
 
 * sense amplifier and its clocks
 xphase clk en dis samp sampb se vdd vss fl_phase
+* wires from the phase generator to the drawn amplifier, about 40 um of metal2 each
+cwse se vss 5f
+cwsamp samp vss 5f
+cwsampb sampb vss 5f
+cwdis dis vss 5f
 xsa ina inb samp sampb se dis q qb vdd vss fl_sa
 .ends fl_top

@@ -9,68 +9,56 @@ from fakes import FakeSession
 VDD = 0.9
 
 
-def test_decision_reads_q_against_qb():
-    assert saoffset.decision({"q": 0.9, "qb": 1e-9, "vdd": VDD}, "q", "qb", "vdd") is True
-    assert saoffset.decision({"q": 1e-9, "qb": 0.9, "vdd": VDD}, "q", "qb", "vdd") is False
+def amplifier(flips, lag_mv=0.0, gain=2.0):
+    """place(previous, mv) of an amplifier whose flip follows the previous decision; its soft figure reaches
+    zero lag_mv away from the flip."""
+    def place(previous, mv):
+        return search.Point(mv, mv > flips[previous], (gain * (mv - flips[previous] + lag_mv),))
+    return place
 
 
-@pytest.mark.parametrize("figures", [{"q": 0.5, "qb": 0.4, "vdd": VDD}, {"q": 0.9, "vdd": VDD},
-                                     {"q": 0.9, "qb": 0.0, "vdd": 0.0}])
-def test_decision_refuses_an_undecided_or_missing_output(figures):
-    with pytest.raises(ngspice.SimulationError):
-        saoffset.decision(figures, "q", "qb", "vdd")
-
-
-@pytest.mark.parametrize("true_mv", [2.37, -2.37, 0.04, -30.2])
-def test_flip_point_known_answer(true_mv):
-    found = saoffset.flip_point(lambda mv: mv > true_mv, 0.0, saoffset.BRACKET_MV)
-    assert abs(found - true_mv) <= saoffset.TOLERANCE_MV / 2
-
-
-def test_flip_point_of_an_inverted_decision_is_the_same_point():
-    found = saoffset.flip_point(lambda mv: mv < 1.8, 0.0, saoffset.BRACKET_MV)
-    assert abs(found - 1.8) <= saoffset.TOLERANCE_MV / 2
-
-
-def test_flip_point_out_of_range_fails():
-    with pytest.raises(search.SearchError):
-        saoffset.flip_point(lambda mv: mv > 60.0, 0.0, saoffset.BRACKET_MV)
-
-
-def test_worse_keeps_the_larger_magnitude_and_its_sign_in_both_orders():
-    assert saoffset.worse(1.0, -2.5) == -2.5
-    assert saoffset.worse(-2.5, 1.0) == -2.5
-    assert saoffset.worse(3.0, -0.5) == 3.0
-    assert saoffset.worse(-0.5, 3.0) == 3.0
-
-
-@pytest.mark.parametrize("after1, after0", [(1.5, -2.5), (-2.5, 1.5), (0.7, 0.9)])
+@pytest.mark.parametrize("after1, after0", [(1.5, -2.5), (-2.5, 1.5), (0.7, 0.9), (-9.3, -9.1)])
 def test_offsets_search_each_previous_decision(after1, after0):
-    points = {1: after1, 0: after0}
-    found1, found0, offset = saoffset.offsets(lambda previous, mv: mv > points[previous])
+    found1, found0, offset = saoffset.offsets(amplifier({1: after1, 0: after0}, lag_mv=0.3))
     assert abs(found1 - after1) <= 0.05 and abs(found0 - after0) <= 0.05
     assert offset == (found1 if abs(after1) >= abs(after0) else found0)
 
 
-def test_reader_sends_the_difference_and_previous_decision():
-    session = FakeSession("q_1 = 0.9\nqb_1 = 1e-09\nvdd_1 = 0.9\n")
-    reader = saoffset.Reader(session)
-    assert reader(0, -3.25) is True
-    sent = session.sent[0]
-    assert "alterparam d=-3.25m" in sent and "alterparam prev=0" in sent
-    assert f"at={saoffset.DECIDE_NS}n" in sent
+def test_offsets_beyond_the_widest_search_fail():
+    with pytest.raises(search.SearchError):
+        saoffset.offsets(amplifier({1: 60.0, 0: 60.0}))
 
 
-@pytest.mark.parametrize("reply", ["", "q_1 = 0.9\nvdd_1 = 0.9\n", "q_1 = garbled\nqb_1 = 0\nvdd_1 = 0.9\n"])
-def test_reader_refuses_a_missing_or_garbled_reply(reply):
+REPLY = "supply = 0.9\n" + "".join(f"q_{n} = 0.9\nqb_{n} = 1e-09\nvdd_{n} = 0.9\ninput_{n} = -3.25\n"
+                                  + "".join(f"soft_{n}_{k} = {12.5 * (k + 1)}\n" for k in range(4)) for n in (1, 2))
+
+
+def test_amplifier_sets_both_inputs_and_resets_only_for_a_new_previous_decision():
+    session = FakeSession(REPLY)
+    amp = saoffset.Amplifier(session)
+    assert amp.supply == 0.9
+    point = amp.place(0, -3.25)
+    assert point == search.Point(-3.25, True, (12.5, 25.0, 37.5, 50.0))
+    setting = session.sent[1].splitlines()
+    assert setting[:2] == ["alterparam prev=0", "reset"]
+    assert "alter @va[dc] = 0.223375" in setting and "alter @vb[dc] = 0.226625" in setting
+    assert f"at={gen_sa.DECIDE_NS}n" in session.sent[2]
+    amp.place(0, 1.0)
+    assert "reset" not in session.sent[3].splitlines()
+
+
+@pytest.mark.parametrize("reply", ["", "supply = 0.9\n", "supply = 0.9\nq_1 = garbled\nqb_1 = 0\nvdd_1 = 0.9\n"])
+def test_amplifier_refuses_a_missing_or_garbled_reply(reply):
     with pytest.raises(ngspice.SimulationError):
-        saoffset.Reader(FakeSession(reply))(1, 0.0)
+        saoffset.Amplifier(FakeSession(reply)).place(1, 0.0)
 
 
-def test_deck_uses_the_header_netlist_and_previous_decision():
+def test_deck_starts_in_the_sample_phase_with_the_previous_decision_held():
     text = saoffset.deck("/run/header.spice", "/run/cells.spice")
     assert ".include /run/header.spice" in text and ".include /run/cells.spice" in text
-    assert "{prev*vdd}" in text and "{(1-prev)*vdd}" in text
+    assert ".ic v(xsa.hq)={prev*vdd} v(xsa.hqb)={(1-prev)*vdd}" in text
+    assert "v(xsa.la)" not in text
+    assert f"vclk clk_s 0 pulse({{vdd}} 0 {gen_sa.FALL_NS}n" in text
     assert "xsa ina inb samp sampb se dis q qb vdda 0 fl_sa" in text
 
 

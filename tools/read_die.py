@@ -7,6 +7,7 @@ import argparse
 import sys
 from pathlib import Path
 
+import latch
 import ngspice
 
 PERIOD_NS = 100
@@ -44,9 +45,9 @@ def deck(reads, vdd):
         lines += [f"v{pin} {pin}_s 0 {pin_wave(levels, vdd)}", f"r{pin} {pin}_s {pin} 1k"]
     lines += ["xtop vdd 0 clk en row0 row1 row2 row3 col0 col1 col2 trim0 trim1 trim2 trim3 trim4 trim5 q qb fl_top",
               "cq q 0 10f", "cqb qb 0 10f",
-              f".ic v(xtop.xsa.la)=0 v(xtop.xsa.lb)={vdd} v(xtop.xsa.hq)=0 v(xtop.xsa.hqb)={vdd}",
-              ".options interp klu", ".control", "save v(q) v(qb)",
-              f"tran 0.1n {len(reads) * PERIOD_NS}n"]
+              latch.initial("xtop.xsa", 0, vdd),
+              ".options klu", ".control", "save v(q) v(qb)",
+              f"tran 0.1n {len(reads) * PERIOD_NS}n 0 1n"]
     for read in range(len(reads)):
         at = read * PERIOD_NS + DECIDED_NS
         lines += [f"meas tran q{read} find v(q) at={at}n", f"meas tran qb{read} find v(qb) at={at}n"]

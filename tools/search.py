@@ -1,10 +1,24 @@
-"""Searches for the point where a comparator's decision changes."""
+"""Searches for the input at which a comparator's decision changes."""
 
 import math
+from typing import NamedTuple
+
+TOLERANCE_MV = 0.1
+
+# a soft figure past this has saturated and no longer follows the input
+SATURATED_MV = 100.0
 
 
 class SearchError(ValueError):
     pass
+
+
+class Point(NamedTuple):
+    """A reading at input x; soft holds figures taken one after another that rise through zero near the flip,
+    the later ones closer to it."""
+    x: float
+    high: bool
+    soft: tuple
 
 
 def bisect(decide, low, high, tolerance):
@@ -26,20 +40,91 @@ def bisect(decide, low, high, tolerance):
     return 0.5 * (low + high)
 
 
-def bracket_codes(decide, start, limit):
-    """Step codes outward from start toward the side whose decision differs, up to +-limit.
-
-    Returns (code_before, code_after) around the change, or None when nothing changes in range.
-    The direction is set by the decision at start: True steps down, False steps up.
-    """
-    first = decide(start)
-    step = -1 if first else 1
-    code = start
-    while -limit <= code + step <= limit:
-        if decide(code + step) != first:
-            return code, code + step
-        code += step
+def soft_zero(first, second):
+    """Where the latest soft figure that has saturated in neither point crosses zero on the line through
+    them, or None unless one rises with x."""
+    low, high = sorted((first, second))
+    if high.x <= low.x:
+        return None
+    for at_low, at_high in reversed(list(zip(low.soft, high.soft))):
+        if max(abs(at_low), abs(at_high)) < SATURATED_MV:
+            if at_high <= at_low:
+                return None
+            return low.x - at_low * (high.x - low.x) / (at_high - at_low)
     return None
+
+
+def bracket(points, tolerance):
+    """(highest low point, lowest high point); either may be None. Fails where they cross by more than
+    tolerance, because the decision then does not rise with the input."""
+    lows = [point for point in points if not point.high]
+    highs = [point for point in points if point.high]
+    low = max(lows, default=None)
+    high = min(highs, default=None)
+    if low is not None and high is not None and low.x > high.x + tolerance:
+        raise SearchError(f"high at {high.x:.4g} but low at {low.x:.4g}")
+    return low, high
+
+
+def find_flip(place, start, step, tolerance=TOLERANCE_MV, widest=48.0, limit=30):
+    """Input where a decision that is high above it changes, as the middle of two readings at most tolerance
+    apart that decide differently.
+
+    place(x) reads near input x and returns the Point that it reached. The first two readings lie step apart
+    around start. Each soft figure rises with the input through zero near the flip, and steers the next
+    reading. The decisions alone bound the result.
+    """
+    points = [place(start - step / 2), place(start + step / 2)]
+    low, high = bracket(points, tolerance)
+
+    # walk out until both decisions are seen: to just past the soft figure's zero where it lies ahead,
+    # in short doubling paces where it lies behind, in doubling steps where it does not rise
+    pace = max(tolerance, step / 8)
+    while low is None or high is None:
+        ends = sorted(points)
+        direction, nearest, inner = (-1, ends[0], ends[1]) if low is None else (1, ends[-1], ends[-2])
+        guess = soft_zero(nearest, inner)
+        if guess is None:
+            move = step
+            step *= 2
+        else:
+            aim = (guess - nearest.x) * direction + tolerance / 2
+            if aim > 0:
+                move = min(max(aim, tolerance), 4 * step)
+            else:
+                move = pace
+                pace *= 2
+        x = nearest.x + direction * move
+        if abs(x - start) > widest or len(points) >= limit:
+            raise SearchError(f"no change of decision within {widest:g} of {start:g}")
+        points.append(place(x))
+        low, high = bracket(points, tolerance)
+
+    # read at the soft figure's zero while it lies well inside, else step in from the end nearest it and
+    # double the pace while the readings stay on that side
+    pace = tolerance
+    while high.x - low.x > tolerance:
+        if len(points) >= limit:
+            raise SearchError(f"no closing bracket after {limit} readings")
+        guess = soft_zero(low, high)
+        from_low = guess is None or guess - low.x <= high.x - guess
+        if guess is not None and low.x + pace < guess < high.x - pace:
+            x = guess
+        elif high.x - low.x <= 2 * pace:
+            x = 0.5 * (low.x + high.x)
+        else:
+            x = low.x + pace if from_low else high.x - pace
+        point = place(x)
+        points.append(point)
+        if x != guess and point.high != from_low:
+            pace *= 2
+        low, high = bracket(points, tolerance)
+    return 0.5 * (low.x + high.x)
+
+
+def worse(first, second):
+    """The one of larger magnitude, with its sign."""
+    return first if abs(first) >= abs(second) else second
 
 
 def nearest(points, value):

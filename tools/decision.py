@@ -1,0 +1,57 @@
+"""One decision of fl_sa, read by a transient that starts from the operating point with the gates on."""
+
+from typing import NamedTuple
+
+import ngspice
+
+# the latch split is read at these times after se crosses half the supply. A later split crosses zero
+# closer to the flip, because at 0.5 ns the nmos pair has not yet acted and the zero can lie 3 mV away, but
+# at fast corners it saturates within a millivolt, so a search uses the latest one that has not.
+SOFT_NS = (0.5, 1.0, 2.0, 3.0)
+
+
+class Reading(NamedTuple):
+    high: bool
+    soft_mv: tuple
+    input_mv: float
+
+
+def decision(figures, q, qb, vdd):
+    """True when q is high and qb low, from the figures printed under those names."""
+    try:
+        q_level, qb_level, supply = figures[q], figures[qb], figures[vdd]
+    except KeyError as missing:
+        raise ngspice.SimulationError(f"no figure {missing} in the output") from None
+    if supply <= 0:
+        raise ngspice.SimulationError(f"supply reads {supply:g} V")
+    if abs(q_level - qb_level) < supply / 2:
+        raise ngspice.SimulationError(f"undecided: q {q_level:g} V, qb {qb_level:g} V")
+    return q_level > qb_level
+
+
+def figure(figures, name):
+    try:
+        return figures[name]
+    except KeyError:
+        raise ngspice.SimulationError(f"no figure {name} in the output") from None
+
+
+def read(session, label, stop_ns, max_step_ns, instance="xsa"):
+    """Decide once; the reading also gives the latch split soon after se and the input difference."""
+    at = f"at={stop_ns}n"
+    lines = [f"tran 0.1n {stop_ns}n 0 {max_step_ns}n",
+             f"meas tran q_{label} find v(q) {at}", f"meas tran qb_{label} find v(qb) {at}",
+             f"meas tran vdd_{label} find v(vdd) {at}",
+             f"let half_{label} = v(vdd)[0] / 2",
+             f"meas tran se_{label} when v(se)=$&half_{label} rise=1",
+             f"let split_{label} = 1000 * (v({instance}.la) - v({instance}.lb))"]
+    for index, delay in enumerate(SOFT_NS):
+        lines += [f"let soft_at_{label}_{index} = se_{label} + {delay:g}e-9",
+                  f"meas tran soft_{label}_{index} find split_{label} at=$&soft_at_{label}_{index}"]
+    lines += [
+             f"let input_{label} = 1000 * (v(ina)[0] - v(inb)[0])",
+             f"print input_{label}"]
+    figures = session.figures(session.command("\n".join(lines)))
+    high = decision(figures, f"q_{label}", f"qb_{label}", f"vdd_{label}")
+    soft = tuple(figure(figures, f"soft_{label}_{index}") for index in range(len(SOFT_NS)))
+    return Reading(high, soft, figure(figures, f"input_{label}"))
