@@ -26,10 +26,10 @@ MAX_STEP_NS = 1.0
 # every device of fl_cell at 9 times its width and length, so 81 times the area and the same resistance
 STANDIN = """.subckt standin vdd colb row skew bl vss
 xh top colb vdd vdd sg13_lv_pmos w=54u l=1.17u ng=2
-xrt1 top n1 vss rhigh w=8.1u l=162u
-xrt2 n1 n2 vss rhigh w=8.1u l=162u
-xrt3 n2 mid vss rhigh w=8.1u l=162u
-xrb mid bot vss rhigh w=8.1u l=162u
+xrt1 top n1 vss rhigh w=9.9u l=198u
+xrt2 n1 n2 vss rhigh w=9.9u l=198u
+xrt3 n2 mid vss rhigh w=9.9u l=198u
+xrb mid bot vss rhigh w=9.9u l=198u
 xf bot row skew vss sg13_lv_nmos w=27u l=1.17u ng=2
 xa mid row bl vss sg13_lv_nmos w=4.5u l=4.5u
 cmid mid vss 1f

@@ -111,3 +111,80 @@ Second review
      - The unused code minus zero means no flip in range, with the bit read at code 0 stored beside it. Both
        polarities are checked in the sequencer bench.
      - pending (``sequencer``, ``seqbench``)
+
+Review of the remaining plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The first whole run took 247 CPU-min, and the model, the extraction and the flow would bring it near
+       360 CPU-min, 180 min on two cores against CI's 120-min stop.
+     - blocks every landing on 2 cores
+     - Decisions start from the operating point in the sample phase and stop 14 ns after CLK falls. Searches
+       aim each reading with the latch split and close with two decisions 0.1 mV apart. The read drops
+       the interp option and steps up to 1 ns. cellpair and ladder run on the reduced path that trim uses.
+     - Sign-off run times, from the final clean-clone run
+   * - R10
+     - An offset taken from a second fl_sa, or a bench source left on ina, spreads or scales the model's
+       error far past 0.5 mV.
+     - blocks the model rows
+     - O from the path's own amplifier through a gated mux-like leg, off for the path search.
+     - pending (``model``), with the model rows
+   * - R11
+     - At ss_cold one femtofarad more on la than on lb costs 1.65 mV and 0.65 fF takes se_to_valid past
+       5 ns, and a single-row common-centroid pair cannot be balanced by mirroring.
+     - likely miss of se_to_valid, extracted
+     - Two-row cross-quads for both latch pairs, la and lb crossing the axis on two tracks of equal length
+       between vss shields, no shared la or lb drain strip. The extraction puts la and lb within
+       0.0005 fF in total and within 0.00002 fF in each coupling to se, samp, sampb and dis.
+     - sa_drawn_flip and the balance rows (sign-off configuration of the drawn cell), se_to_valid
+       extracted, sadelay's rising and falling delays
+   * - R12
+     - A matching slip in the layout still resolves 10 mV, and a connectivity slip voids the benches'
+       initial conditions, so a layout fault would test nothing.
+     - margin
+     - la, lb, hq and hqb are labelled on metal in the top cell. The planted fault leaves out one vss shield
+       of the crossing channel, which puts 1.17 fF more on la and moves the flip point to 1.7 to 3.0 mV.
+     - fault channel_shield_left_out on sa_drawn_flip; the unpatched cell flips at 0.047 mV
+
+Crossings and layout
+--------------------
+
+The crossings of the ranges (fast and hot at 0.9 V with both passive corners, slow and cold at 0.9 V with
+bcs passives) met every row that their benches print, as the Corner crossings document records. The sf
+process at 0.9 V and -20 C, where the offset bench once stopped, is kept as the project's rows
+sa_offset_sigma_sf_cold and trimmed_offset_sf_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 15 30 20
+
+   * - Layout finding
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Shared NMOS drain strips gave one latch device the whole junction area and the other none, so the
+       extracted cell flipped at +0.3 to +0.4 mV.
+     - likely miss of sa_drawn_flip
+     - No la or lb strip is shared.
+     - sa_drawn_flip
+   * - la and lb cannot cross the axis as mirror images.
+     - margin
+     - Two Metal2 tracks of equal length between vss shields, with the same neighbours.
+     - the balance rows
+   * - The wiring adds 18.8 fF to each latch node, and SE to valid at ss_cold rises from 3.64 to 4.15 ns.
+     - margin
+     - None; 0.85 ns remain against 5 ns.
+     - se_to_valid, extracted
+   * - fl_sa has no TopMetal2, so the TopMetal2 spacing rule has nothing to measure in it.
+     - none
+     - The rule is measured on the kit-rule script's own test layouts only.
+     - tests of the kit-rule script

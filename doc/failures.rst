@@ -85,3 +85,83 @@ at tt, ss_cold and ff_hot, with inputs of +1 and -1 mV and no mismatch.
      - A 0.9 x 18 um unit of the same 20 squares, for a pair sigma of 2.87 mV at ss_cold and fs_cold
        (cellpair, 30 samples), which still clears the 2 mV of cell_pair_sigma.
 
+   * - saoffset bench
+     - At sf, 0.9 V and -20 C, two of 30 samples stopped with 'Transient op failed, timestep too small',
+       after gmin and source stepping had both failed at the selected bitline.
+     - Each decision ran a whole clock period from an operating point taken with CLK low, where SE powers
+       the latch and its DC solution is undecided.
+     - Every decision starts from the operating point in the sample phase, where the latch is unpowered and
+       the gates are on, and ends 14 ns after CLK falls. Samples 16 and 29 finish at that point, and the
+       project's rows sa_offset_sigma_sf_cold and trimmed_offset_sf_cold keep it.
+   * - read bench
+     - A step limit of 1 ns halved the read's run time but put samp at 23 kV in reads 5 and 6.
+     - The output, not the solution, was broken: the interp option resamples the raw data onto the print
+       step, which fails once the step limit is larger than the print step.
+     - The read drops interp and keeps linearize, with a 1 ns step limit. At tt it took 315 s against 564 s
+       with the same figures (below).
+   * - fl_cell
+     - cell_pair_sigma read 2.87 mV at ss_cold with 30 samples, but 3.62 mV with 300 samples of the same
+       deck and 3.73 mV with 300 samples of the reduced path. The trimmed offset had been budgeted on 2.9 mV.
+     - The first 30 seeds happened to give a low estimate, about two standard errors under the mean.
+     - A 1.1 x 22 um unit of the same 20 squares, for 3.02 mV at ss_cold (300 samples), which puts the die
+       median term near 0.33 mV rms.
+   * - trim bench
+     - At sf_hot and 0.9 V one sample stopped after 30 readings without closing its bracket.
+     - The string top was scaled from the nominal step, which ignores the cell current through the taps, so
+       the same setting was read again and again 0.12 mV away from the one asked for.
+     - The top is aimed along the line through the readings already taken at that code, or from the last
+       one along the nominal slope.
+   * - saoffset and trim searches
+     - Searches aimed by the latch split 0.5 ns after SE took 16 readings for one ss_cold sample.
+     - There the split's zero lay 2 mV from the flip, because the NMOS pair and the sense inverters act
+       later. Two nanoseconds later the zero lies within 0.1 mV, but at sf_hot the split has saturated by
+       then.
+     - Each reading keeps the split at 0.5, 1, 2 and 3 ns after SE, and a search aims with the latest one
+       that is under 100 mV in both readings it uses. The decisions alone bound the result.
+   * - fl_sa layout
+     - The extracted cell flipped at +0.3 to +0.4 mV where the schematic flips at 0.
+     - The first NMOS rows shared la and lb drain strips between devices. The extraction gave a shared
+       strip's area to one device and none to the other, whose junction area the model then made up.
+     - No la or lb strip is shared, and the dummies sit on the tail net. No la or lb terminal of the
+       extraction has a zero area.
+
+Extraction
+----------
+
+The extracted fl_sa (capacitance only) replaced the schematic in every bench that holds it. The table compares
+the two on the same fixture, with the same estimated wires from fl_phase, from ``signoff sim`` runs of
+sadelay and saenergy, saoffset with 30 samples, and the drawn cell's own flip-point bench. The extracted
+netlist names and splits the devices differently, so each seed draws its mismatch anew and only the
+statistics compare.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Schematic
+     - Extracted
+     - Change
+   * - flip point without mismatch, tt, ss_cold and ff_hot (saflip)
+     - 0.047 mV
+     - 0.047 mV
+     - none within the 0.1 mV bisection
+   * - offset sigma, ss_cold, 30 samples (saoffset)
+     - 1.58 mV
+     - 1.49 mV
+     - -0.09 mV
+   * - SE to valid, ss_cold (sadelay)
+     - 3.64 ns
+     - 4.15 ns
+     - +0.51 ns
+   * - SE to valid, tt (sadelay)
+     - 1.08 ns
+     - 1.15 ns
+     - +0.07 ns
+   * - energy per bit, tt (saenergy)
+     - 810 fJ
+     - 863 fJ
+     - +53 fJ
+
+SE to valid rises with the wiring on the latch nodes (18.8 fF each), which is balanced within 0.001 fF, so the
+rising and falling delays agree within 1 ps.

@@ -79,3 +79,15 @@ def test_garbled_figure_is_a_failed_sample():
     found[2] = {"other": 2.0}
     _, failed = longruns.summary("cellpair", "ss_cold", found, 14)
     assert failed == [2]
+
+
+def test_config_leaves_out_only_the_rows_kept_at_a_crossing(tmp_path):
+    text = '[[spec]]\nname = "trimmed_offset"\nsamples = 30\n\n[[spec]]\nname = "trimmed_offset_sf_cold"\n' \
+           'samples = 30\n\n[[bench]]\nname = "trim"\n'
+    kept = longruns.without_crossing_rows(text)
+    assert 'name = "trimmed_offset"' in kept and "_sf_cold" not in kept and '[[bench]]\nname = "trim"' in kept
+
+
+def test_run_refuses_a_corner_it_does_not_take():
+    with pytest.raises(longruns.RunError):
+        longruns.run("trim300", "tt")

@@ -1,6 +1,6 @@
 """Statistical runs longer than the sign-off takes, with each yield's and sigma's 95 % interval.
 
-python3 tools/longruns.py [saoffset300 trim300 cellpair300 ladder30 ...]   (LONGRUNS_JOBS=N limits the cores)
+python3 tools/longruns.py [saoffset300 trim300:fs_cold cellpair300 ladder30 ...]   (LONGRUNS_JOBS=N limits the cores)
 """
 
 import math
@@ -94,9 +94,19 @@ def sigma_interval(values):
             estimate * math.sqrt(freedom / chi2_quantile(0.025, freedom)))
 
 
+def without_crossing_rows(text):
+    """The sign-off configuration less the rows kept at a crossing, which --corner would move onto the corner
+    asked for and so run twice."""
+    blocks = re.split(r"\n(?=\[\[)", text)
+    kept = [block for block in blocks if not (block.startswith("[[spec]]") and re.search(r'^name = ".*_sf_cold"',
+                                                                                          block, re.M))]
+    return "\n".join(kept)
+
+
 def config(path):
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f'include = "signoff/ferlatch.toml"\nname = "{NAME}"\n' + LADDER_ROWS)
+    text = without_crossing_rows((ROOT / "signoff" / "ferlatch.toml").read_text())
+    path.write_text(f'name = "{NAME}"\n' + text + LADDER_ROWS)
 
 
 def sample_figures(folder, bench):
@@ -161,8 +171,12 @@ def summary(bench, corner, samples, count):
     return lines, failed
 
 
-def run(name, signoff="signoff"):
+def run(name, only="", signoff="signoff"):
     bench, corners, count = RUNS[name]
+    if only:
+        if only not in corners:
+            raise RunError(f"{name} runs at {', '.join(corners)}, not {only}")
+        corners = (only,)
     path = FOLDER / f"{NAME}.toml"
     config(path)
     lines, failures = [], 0
@@ -187,12 +201,13 @@ def run(name, signoff="signoff"):
 
 
 def main(names):
-    unknown = [name for name in names if name not in RUNS]
+    unknown = [name for name in names if name.split(":")[0] not in RUNS]
     if unknown:
-        sys.exit(f"longruns: unknown run {unknown}; choose from {' '.join(RUNS)}")
+        sys.exit(f"longruns: unknown run {unknown}; choose from {' '.join(RUNS)}, each with :CORNER if wanted")
     failures = 0
     for name in names or list(RUNS):
-        lines, failed = run(name)
+        name, _, corner = name.partition(":")
+        lines, failed = run(name, corner)
         failures += failed
         print("\n".join(lines), flush=True)
         with open(FOLDER / "summary.txt", "a") as summary_file:

@@ -30,19 +30,47 @@ TRIM adds a skew of about vdd/1800 per code at the bitline to the A side (trim[5
 (trim[5] high). In use it is static and set to the die's median flip code, which cancels the amplifier's
 offset. In test the sweep of TRIM finds each bit's flip point.
 
+The path has no feedback amplifier and no self-biased block. The bias reference and the clock come from the
+bench, so no stability or start-up row applies.
+
+## Drawn sense amplifier
+
+fl_sa is drawn by layout/fl_sa.py from the kit's PCells and standard cells, 14.46 x 37.99 um. The la half is
+drawn once and mirrored. Both latch pairs are two-row cross-quads with off dummies at the row ends, and la and
+lb cross the axis on two Metal2 tracks of equal length between vss shields. A substrate-tie ring surrounds the
+cell. Every port and the inner nets la, lb, hq and hqb are labelled on metal in the top cell. `make gds`
+writes build/gds/fl_sa.gds, and `make picture` draws doc/fl_sa_layout.png from it.
+
+![fl_sa layout](doc/fl_sa_layout.png)
+
+The extracted netlist (capacitance only) replaces the schematic in every bench that holds fl_sa. The nets
+from fl_phase to fl_sa stay schematic and carry 5 fF each in fl_top and in the benches' fixtures.
+
 ## Verification
 
 | Bench | Kind | Rows |
 |---|---|---|
 | read | deck on fl_top, 16 reads over every row and column at TRIM of +-24 | read_pattern_typical, read_pattern, read_current |
-| cellpair | deck, one pair through the column mux | cell_pair_sigma |
-| saoffset | command, fl_sa behind fl_colmux, bisected after a 1 and after a 0 | sa_offset_sigma, sa_previous_decision |
+| cellpair | deck, one pair through the column mux on the reduced path | cell_pair_sigma |
+| saoffset | command, fl_sa behind fl_colmux, searched after a 1 and after a 0 | sa_offset_sigma, sa_previous_decision, sa_offset_sigma_sf_cold |
 | saresolve, sadelay, saenergy | decks on the same fixture | sa_resolve_10mv, se_to_valid, sa_energy |
-| ladder | deck, 63 codes by DC sweep through a selected pair | ladder_step_low, ladder_step_high |
-| trim | command on the reduced path with a stand-in pair of 81 times the device area | trimmed_offset |
+| ladder | deck, 63 codes by DC sweep through a selected pair on the reduced path | ladder_step_low, ladder_step_high |
+| trim | command on the reduced path with a stand-in pair of 81 times the device area | trimmed_offset, trimmed_offset_sf_cold |
+| kitrules | command, tools/kit_rules.py on the drawn fl_sa | lu_b_distance, m1_wide_space, m2_m5_wide_space, wide10_space |
+| saflip | command, the extracted fl_sa driven at its own pins (signoff/sa.toml) | sa_drawn_flip |
+| sabalance | command, la against lb in the extracted netlist (signoff/sa.toml) | sa_balance_total, sa_balance_se, sa_balance_samp, sa_balance_sampb, sa_balance_dis |
+
+The reduced path (benches/gen_path.py) holds the addressed pair with the other cells of its column and its row,
+fl_colmux and fl_ladder, with the row and column lines driven through 1 kOhm. The offset and trim benches read
+each decision by a transient that starts from the operating point in the sample phase and ends 14 ns after CLK
+falls. Their searches aim each reading with the latch split soon after SE and close on two decisions at most
+0.1 mV apart. The sf process at 0.9 V and -20 C, a crossing of the ranges that no locked corner has, is kept
+as the rows sa_offset_sigma_sf_cold and trimmed_offset_sf_cold.
 
 The planted fault swapped_rows (tests/faults) crosses two row lines of fl_array, and read_pattern_typical
-must catch it. The unit tests (`make unit`) cover the measurement code of the benches.
+must catch it. The planted fault channel_shield_left_out leaves out one vss shield beside the la track, and
+sa_drawn_flip must catch it. The unit tests (`make unit`) cover the measurement code of the benches and
+tools.
 
 ## Results
 
@@ -78,10 +106,18 @@ Two commands set up and run everything from a clone:
 | Command | What it does |
 |---|---|
 | `make die` | reads the identity bits of one sample die (mismatch seed 7, row 0) through fl_top at the typical corner and prints them (`SEED=`, `ROWS=0,1` choose others) |
-| `make test` | the unit tests, then `signoff run signoff/ferlatch.toml` whole |
+| `make test` | draws fl_sa, runs the unit tests, then `signoff run` whole on signoff/ferlatch.toml and signoff/sa.toml |
 
 `.ci/run` installs what the project uses and runs `make test`. Python packages come from
 requirements.txt into build/venv.
+
+Longer runs stay outside CI, and their results are recorded in the documents named beside them:
+
+| Command | What it does | Record |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the ranges | Corner crossings |
+| `make longruns` | saoffset and trim with 300 samples, cellpair with 300 and the ladder with 30 (also one at a time: `make saoffset300` and so on) | Long statistical runs |
+| `make picture` | the layout picture from the GDS | this page |
 
 The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`,
 which judges every row of the specification at its corners. Its last line is the verdict. Only
@@ -106,7 +142,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 | circuits | one SPICE subcircuit per block, and the generator of fl_array |
 | benches | ngspice decks and command benches, with their generators and post scripts |
 | tools | sizing sweep, ngspice helpers, searches and the die read |
+| layout | the gdstk script that draws fl_sa, and the script of its picture |
 | tables | gm/ID, switch and delay tables of the sg13_lv devices, written by tools/gmid.py |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review, design failures and sign-off run times |
+| signoff | the sign-off configurations of the read path and of the drawn sense amplifier, the locked limits and the pending list |
+| doc | design review, design failures, sign-off run times, corner crossings, long statistical runs, the layout picture |
 | tests | unit tests, planted faults and test cases |
