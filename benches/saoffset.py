@@ -21,6 +21,10 @@ MAX_STEP_NS = 1.0
 # tolerance in the fixture, and run faster on the reduced path
 OPTIONS = ".options reltol=1e-4 method=trap"
 
+# a decision whose time step collapses with trapezoidal steps, as in 3 of 300 trim samples at ss_cold just as
+# the latch resolved, is read again with gear steps
+FALLBACK = ("method=gear", "method=trap")
+
 
 def deck(header, netlist):
     lines = ["* saoffset", f".include {header}", f".include {netlist}", OPTIONS, ".param prev=1"]
@@ -45,6 +49,7 @@ class Amplifier:
     def __init__(self, session):
         self.session = session
         self.count = 0
+        self.retries = 0
         self.previous = 1
         out = session.command("op\nlet supply = v(vdd)\nprint supply")
         self.supply = decision.figure(session.figures(out), "supply")
@@ -58,13 +63,14 @@ class Amplifier:
                   f"alter @vb[dc] = {self.supply / 4 - mv / 2000:.9g}"]
         self.session.command("\n".join(lines))
         self.count += 1
-        reading = decision.read(self.session, self.count, gen_sa.DECIDE_NS, MAX_STEP_NS)
+        reading = decision.read(self.session, self.count, gen_sa.DECIDE_NS, MAX_STEP_NS, fallback=FALLBACK)
+        self.retries += reading.retried
         return search.Point(mv, reading.high, reading.soft_mv)
 
 
-def report(after1, after0, offset, count):
+def report(after1, after0, offset, count, retries=0):
     return [f"offset_after1_mv = {after1:.4f}", f"offset_after0_mv = {after0:.4f}", f"offset_mv = {offset:.4f}",
-            f"previous_shift_mv = {after1 - after0:.4f}", f"decisions = {count}"]
+            f"previous_shift_mv = {after1 - after0:.4f}", f"decisions = {count}", f"retried = {retries}"]
 
 
 def main():
@@ -73,7 +79,7 @@ def main():
     with Session(text, folder, name="saoffset") as session:
         amplifier = Amplifier(session)
         found = offsets(amplifier.place)
-    print("\n".join(report(*found, amplifier.count)))
+    print("\n".join(report(*found, amplifier.count, amplifier.retries)))
 
 
 if __name__ == "__main__":

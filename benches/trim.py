@@ -14,7 +14,7 @@ import gen_sa  # noqa: E402
 import latch  # noqa: E402
 import ngspice  # noqa: E402
 import search  # noqa: E402
-from saoffset import OPTIONS  # noqa: E402
+from saoffset import FALLBACK, OPTIONS  # noqa: E402
 from session import Session  # noqa: E402
 
 CODES = 31
@@ -72,6 +72,7 @@ class ReducedPath:
     def __init__(self, session):
         self.session = session
         self.count = 0
+        self.retries = 0
         self.previous = 1
         self.differences = {}
         self.points = {}
@@ -105,7 +106,8 @@ class ReducedPath:
     def read(self, previous, code, vtop):
         self.set(code, vtop, previous)
         self.count += 1
-        reading = decision.read(self.session, self.count, gen_sa.DECIDE_NS, MAX_STEP_NS)
+        reading = decision.read(self.session, self.count, gen_sa.DECIDE_NS, MAX_STEP_NS, fallback=FALLBACK)
+        self.retries += reading.retried
         self.differences[(code, round(vtop, 9))] = reading.input_mv
         self.points.setdefault(code, []).append((vtop, reading.input_mv))
         if code and abs(vtop - self.supply) < 1e-9:
@@ -118,25 +120,39 @@ class ReducedPath:
         skew = mv - self.own
         if abs(skew) < 1e-9:
             return 0, self.supply
-        steps = abs(skew) / abs(self.per_code)
-        magnitude = min(max(math.ceil(steps), 1), CODES)
-        code = magnitude if skew * self.per_code > 0 else -magnitude
+        sign = 1 if skew * self.per_code > 0 else -1
+        magnitude = min(max(math.ceil(abs(skew / self.per_code)), 1), CODES)
+        for _ in range(4):
+            vtop = self.top(sign * magnitude, mv)
+            if vtop > self.supply and magnitude < CODES:
+                magnitude += 1
+            elif vtop < 0 and magnitude > 1:
+                magnitude -= 1
+            else:
+                break
+        if not -self.supply <= vtop <= VTOP_MAX * self.supply:
+            raise search.SearchError(f"{mv:.3f} mV needs a string top of {vtop:.3f} V at code {sign * magnitude}")
+        return sign * magnitude, vtop
 
-        # the selected cell's current through the taps does not scale with the top, so the top is aimed along
-        # the line through the readings already taken at this code, or along the nominal slope from one
-        slope = code * self.per_code / self.supply
+    def top(self, code, mv):
+        """The string top that puts the input difference at mv on this code.
+
+        The selected cell's current through the taps does not scale with the top, so the top is aimed along the
+        line through the readings already taken at this code, or from one of them along the nominal slope. A
+        line whose slope is off the nominal by more than a factor of two stands on readings too close together.
+        """
+        nominal = code * self.per_code / self.supply
         measured = list({round(top, 9): (top, value) for top, value in self.points.get(code, [])}.values())
-        if len(measured) >= 2 and measured[-1][1] != measured[-2][1]:
+        slope = nominal
+        if len(measured) >= 2:
             (top1, mv1), (top2, mv2) = measured[-2:]
-            slope = (mv2 - mv1) / (top2 - top1)
+            fitted = (mv2 - mv1) / (top2 - top1)
+            if 0.5 <= fitted / nominal <= 2:
+                slope = fitted
         if measured:
             top, value = measured[-1]
-            vtop = top + (mv - value) / slope
-        else:
-            vtop = self.supply * steps / magnitude
-        if not -self.supply <= vtop <= VTOP_MAX * self.supply:
-            raise search.SearchError(f"{mv:.3f} mV needs a string top of {vtop:.3f} V at code {code}")
-        return code, vtop
+            return top + (mv - value) / slope
+        return self.supply * (mv - self.own) / (code * self.per_code)
 
     def place(self, previous, mv):
         code, vtop = self.setting(mv)
@@ -194,6 +210,7 @@ def main():
     print(f"trim_code = {code}")
     print(f"within_1mv = {int(abs(residual) <= LIMIT_MV)}")
     print(f"simulations = {path.count}")
+    print(f"retried = {path.retries}")
 
 
 if __name__ == "__main__":

@@ -44,8 +44,8 @@ Plan review
        phase.
      - margin
      - At least 40 fF per latch node, and a budget on the differential settling error, not the absolute.
-     - read (``settle_error_mv`` printed at every corner), over the 0.05 mV budget at three corners and
-       pending (``settle_budget``); the .noise estimate is pending (``model``)
+     - read (``settle_error_mv`` printed at every corner); the .noise estimate is pending (``model``).
+       See the settling study below.
    * - R5
      - Without mismatch every pair is alike, so a swapped row line or a wrong column decode reads correctly.
      - read_pattern blind
@@ -154,6 +154,44 @@ Review of the remaining plan
      - la, lb, hq and hqb are labelled on metal in the top cell. The planted fault leaves out one vss shield
        of the crossing channel, which puts 1.17 fF more on la and moves the flip point to 1.7 to 3.0 mV.
      - fault channel_shield_left_out on sa_drawn_flip; the unpatched cell flips at 0.047 mV
+
+Settling against leakage
+------------------------
+
+The read bench prints the differential error at the gate opening, (la - lb) less the addressed pair's midpoint
+difference, and gave 0.131 mV at ff_hot against the plan's 0.05 mV settling budget. Changed copies of the read
+bench, made outside the project from the circuits of that run, told the parts apart. Each figure below comes
+from one ``signoff sim`` run of such a copy at ff_hot:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Variant
+     - Error at the gate opening
+     - Error before the gate edge
+   * - as built
+     - 0.131 mV
+     - 0.119 mV
+   * - sample phase of 80 ns in a 120 ns period
+     - 0.128 mV
+     - 0.116 mV
+   * - idle cells' access devices at 0.3 / 1 um
+     - 0.125 mV
+     - 0.117 mV
+   * - idle mux legs' gates held 0.3 V below vss
+     - 0.010 mV
+     - -0.003 mV
+
+A longer sample phase removes only 3 uV, and turning the idle mux legs fully off removes 92 % of the error, so
+at ff_hot the error is leakage of the idle mux legs, and settling is 15 to 19 uV, within the budget. The idle
+bitlines rest on their own side's skew rail, so the leakage differs between the sides by the trim code, and the
+error follows the sign of TRIM (130 uV that follows it against 0.4 uV common to both signs at code 24). It is
+therefore a gain of about 0.6 % on the skew, which the ladder bench's operating points already include, and no
+offset for the trim to cancel. At ss_cold the printed -0.079 mV is the gate edge's charge, read at samp =
+vdd/2 in the middle of the edge, and the error before the edge is 8 uV. The same comparison on the drawn and
+extracted fl_sa with the enlarged cell unit gave 0.156 mV as built, 0.143 mV with the longer sample phase and
+0.034 mV with the idle mux legs held off, again leakage.
 
 Crossings and layout
 --------------------

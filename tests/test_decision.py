@@ -38,3 +38,37 @@ def test_read_returns_the_decision_its_soft_split_and_input():
 def test_read_refuses_a_missing_or_garbled_figure(reply):
     with pytest.raises(ngspice.SimulationError):
         decision.read(FakeSession(reply), 1, 15, 1.0)
+
+
+class Flaky(FakeSession):
+    """Fails its first transient as a collapsed time step, or with another error."""
+
+    def __init__(self, reply, error="doAnalyses: TRAN:  Timestep too small; time = 6.8e-09"):
+        super().__init__(reply)
+        self.error = error
+        self.failed = False
+
+    def command(self, text):
+        self.sent.append(text)
+        if text.startswith("tran") and not self.failed:
+            self.failed = True
+            raise ngspice.SimulationError(self.error)
+        return self.reply
+
+
+AGAIN = "q_3_again = 0.9\nqb_3_again = 0\nvdd_3_again = 0.9\ninput_3_again = -0.5\n" + \
+    "".join(f"soft_3_again_{k} = 1.0\n" for k in range(len(decision.SOFT_NS)))
+
+
+def test_read_retries_a_collapsed_time_step_with_the_fallback_and_restores_it():
+    session = Flaky(AGAIN)
+    reading = decision.read(session, 3, 15, 1.0, fallback=("method=gear", "method=trap"))
+    assert reading.high is True and reading.input_mv == -0.5 and reading.retried is True
+    assert session.sent[1] == "option method=gear" and session.sent[-1] == "option method=trap"
+
+
+def test_read_without_a_fallback_or_with_another_error_fails():
+    with pytest.raises(ngspice.SimulationError):
+        decision.read(Flaky(AGAIN), 3, 15, 1.0)
+    with pytest.raises(ngspice.SimulationError):
+        decision.read(Flaky(AGAIN, error="Error: no such vector q"), 3, 15, 1.0, fallback=("method=gear", "method=trap"))

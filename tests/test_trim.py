@@ -122,12 +122,30 @@ def test_setting_takes_the_code_beyond_the_target_and_scales_the_top():
 
 
 def test_setting_follows_the_measured_top_at_a_code():
+    session = FakeSession(reply((0.9, 1.0, 1.70), (0.0, -1.0, 1.25)))
+    path = trim.ReducedPath(session)
+    path.read(1, 3, 0.9)
+    path.read(1, 3, 0.6)
+    # 1.70 mV at 0.9 V and 1.25 mV at 0.6 V put 1.40 mV at 0.7 V
+    assert path.setting(1.40) == (3, pytest.approx(0.7))
+
+
+def test_setting_keeps_the_nominal_slope_against_readings_too_close_together():
     session = FakeSession(reply((0.9, 1.0, 1.70), (0.0, -1.0, 1.60)))
     path = trim.ReducedPath(session)
     path.read(1, 3, 0.9)
     path.read(1, 3, 0.7)
-    # 1.70 mV at 0.9 V and 1.60 mV at 0.7 V put 1.65 mV at 0.8 V
-    assert path.setting(1.65) == (3, pytest.approx(0.8))
+    # a fitted slope of 0.5 mV/V against the nominal 1.67 mV/V, so the top moves on from 1.60 mV at 0.7 V
+    assert path.setting(1.65) == (3, pytest.approx(0.7 + 0.05 / (3 * 0.5 / 0.9)))
+
+
+def test_setting_moves_to_the_next_code_where_the_top_would_pass_the_supply():
+    session = FakeSession(reply((0.9, 1.0, 1.35)))
+    path = trim.ReducedPath(session)
+    path.read(1, 3, 0.8)
+    # code 3 reads 1.35 mV at 0.8 V and would need 0.95 V for 1.60 mV, so code 4 takes it at 0.63 V
+    code, vtop = path.setting(1.60)
+    assert code == 4 and vtop == pytest.approx(0.9 * 1.4 / 2.0)
 
 
 def test_place_sets_the_code_and_top_and_resets_only_for_a_new_previous_decision():

@@ -14,6 +14,7 @@ class Reading(NamedTuple):
     high: bool
     soft_mv: tuple
     input_mv: float
+    retried: bool = False
 
 
 def decision(figures, q, qb, vdd):
@@ -36,8 +37,25 @@ def figure(figures, name):
         raise ngspice.SimulationError(f"no figure {name} in the output") from None
 
 
-def read(session, label, stop_ns, max_step_ns, instance="xsa"):
-    """Decide once; the reading also gives the latch split soon after se and the input difference."""
+def read(session, label, stop_ns, max_step_ns, instance="xsa", fallback=None):
+    """Decide once; the reading also gives the latch split soon after se and the input difference.
+
+    fallback, a pair of option settings, retries a transient whose time step collapsed with the first
+    setting and then restores the second.
+    """
+    try:
+        return transient(session, label, stop_ns, max_step_ns, instance)
+    except ngspice.SimulationError as error:
+        if fallback is None or "Timestep too small" not in str(error):
+            raise
+    session.command(f"option {fallback[0]}")
+    try:
+        return transient(session, f"{label}_again", stop_ns, max_step_ns, instance)._replace(retried=True)
+    finally:
+        session.command(f"option {fallback[1]}")
+
+
+def transient(session, label, stop_ns, max_step_ns, instance):
     at = f"at={stop_ns}n"
     lines = [f"tran 0.1n {stop_ns}n 0 {max_step_ns}n",
              f"meas tran q_{label} find v(q) {at}", f"meas tran qb_{label} find v(qb) {at}",
