@@ -2,20 +2,7 @@
 
 import gdstk
 
-LAYERS = {
-    "Activ": (1, 0),
-    "nSD.block": (7, 21),
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "pSD": (14, 0),
-    "IND": (27, 0),
-    "Metal3": (30, 0),
-    "NWell": (31, 0),
-    "PWell.block": (46, 21),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal2": (134, 0),
-}
+from kit_rules import LAYERS
 
 
 def box(cell, layer, x0, y0, x1, y1):
