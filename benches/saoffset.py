@@ -27,7 +27,8 @@ FALLBACK = ("method=gear", "method=trap")
 
 
 def deck(header, netlist):
-    lines = ["* saoffset", f".include {header}", f".include {netlist}", OPTIONS, ".param prev=1"]
+    # without KLU the operating point needed source stepping in every sample at ss_cold, and failed in 3 of 300
+    lines = ["* saoffset", f".include {header}", f".include {netlist}", OPTIONS, ".option klu", ".param prev=1"]
     lines += gen_sa.fixture(["va va_s 0 {vdd/4}", "vb vb_s 0 {vdd/4}"], sample_first=True)
     lines.append(latch.initial("xsa", "prev", latch=False))
     return "\n".join(lines + [".end"]) + "\n"

@@ -87,12 +87,15 @@ at tt, ss_cold and ff_hot, with inputs of +1 and -1 mV and no mismatch.
 
    * - saoffset bench
      - At sf, 0.9 V and -20 C, two of 30 samples stopped with 'Transient op failed, timestep too small',
-       after gmin and source stepping had both failed at the selected bitline.
-     - Each decision ran a whole clock period from an operating point taken with CLK low, where SE powers
-       the latch and its DC solution is undecided.
+       after gmin and source stepping had both failed at the selected bitline. With decisions that start in
+       the sample phase, 3 of 300 samples at ss_cold still stopped so.
+     - The fixture's operating point was solved with SPARSE, which needed source stepping in every sample at
+       ss_cold. Each decision also ran a whole clock period from an operating point taken with CLK low, where
+       SE powers the latch and its DC solution is undecided.
      - Every decision starts from the operating point in the sample phase, where the latch is unpowered and
-       the gates are on, and ends 14 ns after CLK falls. Samples 16 and 29 finish at that point, and the
-       project's rows sa_offset_sigma_sf_cold and trimmed_offset_sf_cold keep it.
+       the gates are on, and the fixture is solved with KLU, which converges by dynamic gmin stepping alone.
+       The three ss_cold samples then finish, seeds 1 and 2 give the same offsets to 0.1 uV, and the
+       project's rows sa_offset_sigma_sf_cold and trimmed_offset_sf_cold keep the crossing.
    * - read bench
      - A step limit of 1 ns halved the read's run time but put samp at 23 kV in reads 5 and 6.
      - The output, not the solution, was broken: the interp option resamples the raw data onto the print
