@@ -105,7 +105,7 @@ Two commands set up and run everything from a clone:
 
 | Command | What it does |
 |---|---|
-| `make die` | reads the identity bits of one sample die (mismatch seed 7, row 0) through fl_top at the typical corner and prints them (`SEED=`, `ROWS=0,1` choose others) |
+| `make die` | reads the identity bits of one sample die (mismatch seed 7, row 0) through fl_top on the schematics at the typical corner and prints them, in about 70 s (`SEED=`, `ROWS=0,1` choose others) |
 | `make test` | draws fl_sa, runs the unit tests, then `signoff run` whole on signoff/ferlatch.toml and signoff/sa.toml |
 
 `.ci/run` installs what the project uses and runs `make test`. Python packages come from
