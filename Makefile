@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 SEED ?= 7
-CONFIGS := signoff/ferlatch.toml signoff/sa.toml
+CONFIGS := signoff/sa.toml signoff/ferlatch.toml
 ROWS ?= 0
 
 .PHONY: die test unit signoff gds picture crossings longruns saoffset300 trim300 cellpair300 ladder30 tables generated clean

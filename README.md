@@ -74,30 +74,48 @@ tools.
 
 ## Results
 
-The table is taken from signoff's spec table of the whole `signoff run signoff/ferlatch.toml` in the
-CI run (`.ci/run`) on a clean clone on 25 December 2026. Every figure comes from the schematic with estimated
-wire loads, because no block is drawn yet. Rows marked extracted by the specification are judged on the
-schematic until the sense amplifier is drawn, and rows not built yet are listed in signoff/pending.
+The figures are the worst over the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot) in signoff's spec table of
+the whole `signoff run signoff/ferlatch.toml` and `signoff run signoff/sa.toml` in `.ci/run` on a clean clone of
+commit c7de28a with an empty HOME, on 25 December 2026. Rows that the specification marks extracted come from the
+drawn fl_sa, extracted, with every other block on its schematic and estimated wire loads. The schematic figure
+beside them comes from `signoff sim --schematic` of the same benches on the same commit (saoffset at all five
+corners, trim at ss_cold only, sadelay at ss_cold and saenergy at tt). Statistical rows use 30 fixed mismatch
+seeds at each corner.
+
+| Row | Figure | Limit | Worst | At | From | Schematic | Status |
+|---|---|---|---|---|---|---|---|
+| read_pattern_typical | bits read wrong, tt | at most 0 | 0 | tt | transistors | | met |
+| read_pattern | bits read wrong, every corner | at most 0 | 0 | all five | transistors | | met |
+| read_current | average supply current, 1.2 V, 10 MHz | at most 100 uA | 76.0 uA | tt | transistors | | met |
+| cell_pair_sigma | cell-pair difference sigma, 0.9 V | at least 2 mV | 2.79 mV | ff_hot | transistors | | met |
+| sa_offset_sigma | untrimmed offset sigma, 0.9 V | at most 4 mV | 1.93 mV | ff_hot | extracted | 2.32 mV (ff_hot) | met |
+| sa_resolve_10mv | share resolving +-10 mV, 0.9 V | at least 0.95 | 1 | every corner | extracted | | met |
+| trimmed_offset | share within 1 mV after trim, 0.9 V | at least 0.95 | 0.967 | ff_hot | extracted | 1 (ss_cold) | met |
+| se_to_valid | SE to valid output, ss_cold | at most 5 ns | 4.15 ns | ss_cold | extracted | 3.64 ns | met |
+| sa_energy | energy per bit, 1.2 V (stretch) | at most 400 fJ | 863 fJ | tt | extracted | 810 fJ | missed |
+| ladder_step_low | smallest step / (vdd/1800) | at least 0.75 | 0.949 | ss_cold | transistors | | met |
+| ladder_step_high | largest step / (vdd/1800) | at most 1.25 | 1.140 | ff_hot | transistors | | met |
+| model_flip_mean, model_flip_sigma | model against transistor flip points | within 0.5 mV | | | | | not built |
+| bit_stability | bits stable across corners (stretch) | at least 0.9 | | | | | not built |
+| sequencer rows | sequencer bench, reset, slack, routing | | | | | | not built |
+
+The project's own rows, in the same runs:
 
 | Row | Figure | Limit | Worst | At | Status |
 |---|---|---|---|---|---|
-| read_pattern_typical | bits read wrong, tt | at most 0 | 0 | tt | met |
-| read_pattern | bits read wrong, every corner | at most 0 | 0 | all five | met |
-| read_current | average supply current, 1.2 V, 10 MHz | at most 100 uA | 74.6 uA | tt | met |
-| cell_pair_sigma | cell-pair difference sigma, 0.9 V | at least 2 mV | 2.85 mV | ff_hot | met |
-| sa_offset_sigma | untrimmed offset sigma, 0.9 V | at most 4 mV | 2.31 mV | ff_hot | met |
-| sa_resolve_10mv | share resolving +-10 mV, 0.9 V | at least 0.95 | 1 | every corner | met |
-| trimmed_offset | share within 1 mV after trim, 0.9 V | at least 0.95 | 0.967 | ss_cold | met |
-| se_to_valid | SE to valid output, ss_cold | at most 5 ns | 3.64 ns | ss_cold | met |
-| sa_energy | energy per bit, 1.2 V (stretch) | at most 400 fJ | 780 fJ | tt | missed |
-| ladder_step_low | smallest step / (vdd/1800) | at least 0.75 | 0.946 | ss_cold | met |
-| ladder_step_high | largest step / (vdd/1800) | at most 1.25 | 1.147 | ff_hot | met |
-| sa_previous_decision | flip-point shift, previous 1 against 0 | within +-0.3 mV | 0.25 mV | fs_cold | met |
-| model_flip_mean, model_flip_sigma | model against transistor flip points | within 0.5 mV |  |  | not built |
-| bit_stability | bits stable across corners (stretch) | at least 0.9 |  |  | not built |
-| sequencer rows | sequencer bench, reset, slack, routing |  |  |  | not built |
+| sa_previous_decision | flip-point shift, previous 1 against 0, every sample | within +-0.3 mV | 0.14 mV | fs_cold | met |
+| sa_offset_sigma_sf_cold | offset sigma at sf, 0.9 V, -20 C | at most 4 mV | 1.56 mV | sf, 0.9 V, -20 C | met |
+| trimmed_offset_sf_cold | share within 1 mV after trim at sf, 0.9 V, -20 C | at least 0.95 | 1 | sf, 0.9 V, -20 C | met |
+| lu_b_distance | N+ area outside NWell to a substrate tie, fl_sa | at most 20 um | 3.35 um | layout | met |
+| m1_wide_space, m2_m5_wide_space, wide10_space | short spaces beside wide metal, fl_sa | none | 0 | layout | met |
+| sa_drawn_flip | flip point of the extracted fl_sa without mismatch | within +-0.3 mV | 0.047 mV | tt, ss_cold, ff_hot | met |
+| sa_balance_total | la against lb, total wiring capacitance | within +-0.2 fF | 0.0005 fF | extraction | met |
+| sa_balance_se, _samp, _sampb, _dis | la against lb, coupling to each clock | within +-0.02 fF | 0.00002 fF | extraction | met |
 
-Statistical rows use 30 fixed mismatch seeds at each corner. The planted fault swapped_rows was caught.
+fl_sa is 549 um2 with 53 fF of extracted wiring, and passes the kit's DRC and LVS. fl_sa has no TopMetal2, so
+the TopMetal2 spacing rule has nothing to measure there. The planted faults swapped_rows and
+channel_shield_left_out were both caught. The clean-clone run took 20 min 26 s of wall time and 123 min of CPU
+time on 8 cores (Sign-off run times).
 
 ## Use
 
@@ -106,7 +124,7 @@ Two commands set up and run everything from a clone:
 | Command | What it does |
 |---|---|
 | `make die` | reads the identity bits of one sample die (mismatch seed 7, row 0) through fl_top on the schematics at the typical corner and prints them, in about 70 s (`SEED=`, `ROWS=0,1` choose others) |
-| `make test` | draws fl_sa, runs the unit tests, then `signoff run` whole on signoff/ferlatch.toml and signoff/sa.toml |
+| `make test` | draws fl_sa, runs the unit tests, then `signoff run` whole on signoff/sa.toml and signoff/ferlatch.toml, the read path last |
 
 `.ci/run` installs what the project uses and runs `make test`. Python packages come from
 requirements.txt into build/venv.
