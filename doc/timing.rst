@@ -11,7 +11,9 @@ Final run
 The final run was ``.ci/run`` on a clean clone of commit c7de28a, with an empty HOME and ``/usr/bin/time -v``,
 on 8 cores. It took 20 min 26 s of wall time and 122.9 min of CPU time (7313 s user, 63 s system), and ended
 SIGNOFF OPEN for the read path and SIGNOFF PASS for the drawn sense amplifier. The set-up, the drawing of fl_sa
-and the 274 unit tests took under a minute.
+and the 274 unit tests took under a minute. A second clean-clone run on commit 5600dfc, which changed only the
+documents and the order of the two configurations, took 20 min 48 s and 125.8 min of CPU time and gave the same
+spec table. The tables below come from the first run.
 
 .. list-table::
    :header-rows: 1
