@@ -114,6 +114,15 @@ at tt, ss_cold and ff_hot, with inputs of +1 and -1 mV and no mismatch.
        the same setting was read again and again 0.12 mV away from the one asked for.
      - The top is aimed along the line through the readings already taken at that code, or from the last
        one along the nominal slope.
+   * - trim bench
+     - In the first 300-sample run at ss_cold, samples 52, 72 and 150 stopped with 'Timestep too small'
+       6.7 to 6.8 ns into a decision, naming the trim pin t0, and four more found no string top.
+     - The trapezoidal step collapsed just as the latch resolved, with or without 50 fF on the trim pins, and
+       went through with gear steps. The string top was aimed along a line fitted to two readings too close
+       together.
+     - A decision whose step collapses is read again with gear steps, and the benches print how often
+       (three times in the 300 samples at ss_cold that followed). A fitted slope more than a factor of two off
+       the nominal is not used, and a top past the supply moves the reading to the next code.
    * - saoffset and trim searches
      - Searches aimed by the latch split 0.5 ns after SE took 16 readings for one ss_cold sample.
      - There the split's zero lay 2 mV from the flip, because the NMOS pair and the sense inverters act
