@@ -31,10 +31,6 @@ ENERGY_READS = 4
 CELLS = ("fl_colmux", "fl_phase", "fl_sa")
 
 
-def inputs_constant():
-    return ["va va_s 0 {vdd/4 + d/2}", "vb vb_s 0 {vdd/4 - d/2}"]
-
-
 def level(offset_mv):
     return f"{{vdd/4 {'-' if offset_mv < 0 else '+'} {abs(offset_mv):g}m}}"
 
@@ -110,11 +106,6 @@ def amplifier(supply="vdda"):
                     f"cq q 0 {LOAD_FF}f", f"cqb qb 0 {LOAD_FF}f"]
 
 
-def previous(bit):
-    """Initial conditions as if the read before had decided bit (0, 1 or the name of a 0/1 parameter)."""
-    return [latch.initial("xsa", bit)]
-
-
 def read_start(read):
     return read * PERIOD_NS + START_NS
 
@@ -141,7 +132,7 @@ def larger(first, second):
 def saresolve():
     out = header("saresolve")
     out.append(f"* +{RESOLVE_MV} mV after a 0, then -{RESOLVE_MV} mV after the 1 it should give")
-    out += fixture(inputs_steps([RESOLVE_MV, -RESOLVE_MV])) + previous(0) + [""]
+    out += fixture(inputs_steps([RESOLVE_MV, -RESOLVE_MV])) + [latch.initial("xsa", 0), ""]
     out += control(read_start(2), ["v(vdd)", "v(q)", "v(qb)", "v(se)", "v(xsa.la)", "v(xsa.lb)"])
     out.append("let split = abs(v(xsa.la) - v(xsa.lb))")
     for read in range(2):
@@ -161,7 +152,7 @@ def saresolve():
 def sadelay():
     out = header("sadelay")
     out.append(f"* +{DELAY_MV} mV after a 0, then -{DELAY_MV} mV after the 1 it should give")
-    out += fixture(inputs_steps([DELAY_MV, -DELAY_MV])) + previous(0) + [""]
+    out += fixture(inputs_steps([DELAY_MV, -DELAY_MV])) + [latch.initial("xsa", 0), ""]
     out += control(read_start(2), ["v(vdd)", "v(q)", "v(qb)", "v(se)"])
     edges = [("rise", "high", "fall", "low"), ("fall", "low", "rise", "high")]
     for read, (q_edge, q_level, qb_edge, qb_level) in enumerate(edges):
@@ -182,7 +173,7 @@ def saenergy():
     out = header("saenergy")
     differences = [RESOLVE_MV * (-1) ** read for read in range(ENERGY_READS + 1)]
     out.append(f"* alternating +-{RESOLVE_MV} mV, the first read sets up the state that the others flip")
-    out += fixture(inputs_steps(differences)) + previous(0) + [""]
+    out += fixture(inputs_steps(differences)) + [latch.initial("xsa", 0), ""]
     stop = read_start(ENERGY_READS + 1)
     out += control(stop, ["v(vdd)", "v(q)", "i(vsa)"])
     out.append(f"meas tran charge integ i(vsa) from={read_start(1)}n to={stop}n")

@@ -65,13 +65,8 @@ class Reader:
 
     def __call__(self, previous, mv):
         self.count += 1
-        n, at = self.count, f"at={DECIDE_NS}n"
-        out = self.session.command("\n".join([
-            f"alterparam d={mv:.6g}m", f"alterparam prev={previous}", "reset",
-            f"tran 0.02n {DECIDE_NS}n 0 {MAX_STEP_NS}n",
-            f"meas tran q_{n} find v(q) {at}", f"meas tran qb_{n} find v(qb) {at}",
-            f"meas tran vdd_{n} find v(vdd) {at}"]))
-        return decision.decision(self.session.figures(out), f"q_{n}", f"qb_{n}", f"vdd_{n}")
+        self.session.command("\n".join([f"alterparam d={mv:.6g}m", f"alterparam prev={previous}", "reset"]))
+        return decision.read(self.session, self.count, DECIDE_NS, MAX_STEP_NS).high
 
 
 def report(after1, after0, count):

@@ -56,10 +56,8 @@ class Amplifier:
         self.supply = decision.figure(session.figures(out), "supply")
 
     def place(self, previous, mv):
-        lines = []
-        if previous != self.previous:
-            lines += [f"alterparam prev={previous}", "reset"]
-            self.previous = previous
+        lines = decision.holding(previous, self.previous)
+        self.previous = previous
         lines += [f"alter @va[dc] = {self.supply / 4 + mv / 2000:.9g}",
                   f"alter @vb[dc] = {self.supply / 4 - mv / 2000:.9g}"]
         self.session.command("\n".join(lines))

@@ -81,14 +81,12 @@ class ReducedPath:
         self.supply = decision.figure(figures, "supply")
         self.own = decision.figure(figures, "own")
         self.differences[(0, round(self.supply, 9))] = self.own
-        self.per_code = 1000 * self.supply / 1800
+        self.nominal = 1000 * self.supply / 1800
+        self.per_code = self.nominal
 
     def set(self, code, vtop, previous):
-        lines = []
-        if previous != self.previous:
-            # alter is undone by reset, so the sources are set after it
-            lines += [f"alterparam prev={previous}", "reset"]
-            self.previous = previous
+        lines = decision.holding(previous, self.previous)
+        self.previous = previous
         lines += [f"alter @vt{bit}[dc] = {level * self.supply:.6g}" for bit, level in enumerate(code_bits(code))]
         lines.append(f"alter @vtop[dc] = {vtop:.6g}")
         self.session.command("\n".join(lines))
@@ -174,7 +172,7 @@ def trim(path):
     # the code nearest the mean flip point, from the codes on either side of it
     middle = 0.5 * (flips[1] + flips[0])
     skew = lambda code: path.difference(code, path.supply) - own
-    code = max(-CODES, min(CODES, round(middle / (1000 * path.supply / 1800))))
+    code = max(-CODES, min(CODES, round(middle / path.nominal)))
     skews = {code: skew(code)}
     step = 1 if skews[code] < middle else -1
     while -CODES <= code + step <= CODES:

@@ -72,3 +72,9 @@ def test_read_without_a_fallback_or_with_another_error_fails():
         decision.read(Flaky(AGAIN), 3, 15, 1.0)
     with pytest.raises(ngspice.SimulationError):
         decision.read(Flaky(AGAIN, error="Error: no such vector q"), 3, 15, 1.0, fallback=("method=gear", "method=trap"))
+
+
+def test_holding_resets_only_for_a_new_previous_decision():
+    assert decision.holding(0, 1) == ["alterparam prev=0", "reset"]
+    assert decision.holding(1, 0) == ["alterparam prev=1", "reset"]
+    assert decision.holding(1, 1) == []

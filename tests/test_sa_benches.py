@@ -68,11 +68,6 @@ def test_input_steps_change_after_the_clock_rise():
     assert b == "vb vb_s 0 pwl(0 {vdd/4 - 5m} 101.5n {vdd/4 - 5m} 101.6n {vdd/4 + 2m})"
 
 
-def test_previous_sets_the_hold_latch_both_ways():
-    assert gen_sa.previous(1) == [".ic v(xsa.la)={vdd} v(xsa.lb)=0 v(xsa.hq)={vdd} v(xsa.hqb)=0"]
-    assert gen_sa.previous(0) == [".ic v(xsa.la)=0 v(xsa.lb)={vdd} v(xsa.hq)=0 v(xsa.hqb)={vdd}"]
-
-
 # the generated control blocks, run on ideal waveforms with known answers
 
 def edge(rising, at_ns, rise_ns=0.2):

@@ -47,11 +47,12 @@ def test_report_gives_the_worse_of_the_two_searches():
 
 
 def test_reader_sends_the_difference_and_previous_decision():
-    session = FakeSession("q_1 = 1e-09\nqb_1 = 0.9\nvdd_1 = 0.9\n")
+    soft = "".join(f"soft_1_{k} = -1.0\n" for k in range(4))
+    session = FakeSession("q_1 = 1e-09\nqb_1 = 0.9\nvdd_1 = 0.9\ninput_1 = 0.375\n" + soft)
     assert saflip.Reader(session)(1, 0.375) is False
     sent = session.sent[0]
     assert "alterparam d=0.375m" in sent and "alterparam prev=1" in sent and "reset" in sent
-    assert f"at={saflip.DECIDE_NS}n" in sent
+    assert f"at={saflip.DECIDE_NS}n" in session.sent[1]
 
 
 @pytest.mark.parametrize("reply", ["", "q_1 = 0.9\nvdd_1 = 0.9\n", "q_1 = garbled\nqb_1 = 0\nvdd_1 = 0.9\n"])

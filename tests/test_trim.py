@@ -16,6 +16,7 @@ class FakePath:
         self.offset, self.own, self.hysteresis, self.step = offset_mv, own_mv, hysteresis_mv, step_mv
         self.supply = VDD
         self.per_code = step_mv
+        self.nominal = 1000 * VDD / 1800
         self.count = 0
 
     def difference(self, code, vtop):

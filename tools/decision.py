@@ -37,6 +37,12 @@ def figure(figures, name):
         raise ngspice.SimulationError(f"no figure {name} in the output") from None
 
 
+def holding(previous, held):
+    """Lines that make the latch hold previous where it held held. They must come before any alter of a
+    source, because reset undoes alters."""
+    return [] if previous == held else [f"alterparam prev={previous}", "reset"]
+
+
 def read(session, label, stop_ns, max_step_ns, instance="xsa", fallback=None):
     """Decide once; the reading also gives the latch split soon after se and the input difference.
 
