@@ -13,7 +13,8 @@ on 8 cores. It took 20 min 26 s of wall time and 122.9 min of CPU time (7313 s u
 SIGNOFF OPEN for the read path and SIGNOFF PASS for the drawn sense amplifier. The set-up, the drawing of fl_sa
 and the 274 unit tests took under a minute. A second clean-clone run on commit 5600dfc, which changed only the
 documents and the order of the two configurations, took 20 min 48 s and 125.8 min of CPU time and gave the same
-spec table. The tables below come from the first run.
+spec table. A third on commit 4af97e3, the last change to code, took 19 min 25 s and 116.6 min of CPU time,
+exit 0, with the same spec table again. The tables below come from the first run.
 
 .. list-table::
    :header-rows: 1

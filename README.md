@@ -115,8 +115,8 @@ The project's own rows, in the same runs:
 fl_sa is 549 um2 with 53 fF of extracted wiring, and passes the kit's DRC and LVS. fl_sa has no TopMetal2, so
 the TopMetal2 spacing rule has nothing to measure there. The planted faults swapped_rows and
 channel_shield_left_out were both caught. The clean-clone run took 20 min 26 s of wall time and 123 min of CPU
-time on 8 cores, and a second one on commit 5600dfc took 20 min 48 s and 126 min with the same spec table (Sign-off
-run times).
+time on 8 cores, a second one on commit 5600dfc took 20 min 48 s and 126 min, and a third on commit 4af97e3 took 19 min 25 s
+and 117 min, each with the same spec table (Sign-off run times).
 
 ## Use
 
