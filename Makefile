@@ -4,8 +4,9 @@ RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 SEED ?= 7
 CONFIGS := signoff/sa.toml signoff/ferlatch.toml
 ROWS ?= 0
+JOBS ?= 3
 
-.PHONY: die test unit signoff gds picture crossings longruns saoffset300 trim300 cellpair300 ladder30 tables generated clean
+.PHONY: die test unit signoff gds picture crossings longruns saoffset300 trim300 cellpair300 ladder30 stability20 tables generated clean
 
 die: $(VENV)/ready
 	$(RUN) python3 tools/read_die.py --seed $(SEED) --rows $(ROWS)
@@ -32,6 +33,9 @@ longruns: $(VENV)/ready
 
 saoffset300 trim300 cellpair300 ladder30: $(VENV)/ready
 	$(RUN) python3 tools/longruns.py $@
+
+stability20: $(VENV)/ready
+	$(RUN) python3 tools/stability_seeds.py --seeds 20 --jobs $(JOBS)
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv --system-site-packages $(VENV)

@@ -12,13 +12,14 @@ COLUMN = 3
 BLOCKS = ("fl_cell", "fl_colmux", "fl_ladder")
 
 
-def selects():
-    """Row and column lines of the addressed pair through the decoders' source resistance."""
+def selects(column_source="sel_s"):
+    """Row and column lines of the addressed pair through the decoders' source resistance; the mux select of
+    the addressed column may come from its own source."""
     lines = ["* row and column selects through the decoders' source resistance", "vsel sel_s 0 {vdd}"]
     for row in range(ROWS):
         lines.append(f"rrow{row} {'sel_s' if row == ROW else '0'} wl{row} 1k")
     for column in range(COLUMNS):
-        lines.append(f"rcs{column} {'sel_s' if column == COLUMN else '0'} cs{column} 1k")
+        lines.append(f"rcs{column} {column_source if column == COLUMN else '0'} cs{column} 1k")
         lines.append(f"rcsb{column} {'0' if column == COLUMN else 'sel_s'} csb{column} 1k")
     return lines
 
@@ -83,7 +84,8 @@ def ladder():
               "* steps between neighbouring codes, bitline-referred",
               "let steps = (skew[1,62] - skew[0,61]) / unit", "let step_min_ratio = vecmin(steps)",
               "let step_max_ratio = vecmax(steps)", "let span_mv = 1000 * (skew[62] - skew[0])",
-              "print step_min_ratio step_max_ratio span_mv supply_ua", ".endc", ".end"]
+              "print step_min_ratio step_max_ratio span_mv supply_ua", "* every step, for the datasheet's plot",
+              "wrdata steps.txt steps", ".endc", ".end"]
     return lines
 
 

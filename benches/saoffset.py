@@ -19,7 +19,7 @@ WIDEST_MV = 48.0
 MAX_STEP_NS = 1.0
 # trapezoidal steps at the tight tolerance moved flip points by under 0.02 mV from gear at the same
 # tolerance in the fixture, and run faster on the reduced path
-OPTIONS = ".options reltol=1e-4 method=trap"
+OPTIONS = ".options reltol=1e-4 method=trap trtol=15"
 
 # a decision whose time step collapses with trapezoidal steps, as in 3 of 300 trim samples at ss_cold just as
 # the latch resolved, is read again with gear steps

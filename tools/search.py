@@ -101,8 +101,9 @@ def find_flip(place, start, step, tolerance=TOLERANCE_MV, widest=48.0, limit=30)
         low, high = bracket(points, tolerance)
 
     # read at the soft figure's zero while it lies well inside, else step in from the end nearest it and
-    # double the pace while the readings stay on that side
-    pace = tolerance
+    # double the pace while the readings stay on that side. The first pace is short of the tolerance because
+    # a reading can land a little past its aim.
+    pace = 0.9 * tolerance
     while high.x - low.x > tolerance:
         if len(points) >= limit:
             raise SearchError(f"no closing bracket after {limit} readings")
@@ -132,3 +133,15 @@ def nearest(points, value):
     if not points:
         raise SearchError("no points")
     return min(points, key=lambda key: (abs(points[key] - value), abs(key)))
+
+
+def within(points, tolerance=TOLERANCE_MV):
+    """The flip inside the closing bracket of points, where the soft figure of its two ends crosses zero, or
+    the bracket's middle where it does not cross there."""
+    low, high = bracket(points, tolerance)
+    if low is None or high is None:
+        raise SearchError("the points hold no bracket")
+    zero = soft_zero(low, high)
+    if zero is None or not low.x <= zero <= high.x:
+        return 0.5 * (low.x + high.x)
+    return zero

@@ -1,0 +1,219 @@
+"""Bit stability of one die across the five corners on the model, with the trim set at tt.
+
+Each corner's pairs, amplifier offset, ladder skew and sampled noise are simulated here with the same seed,
+from the corner table in the project's copy of the locked limits. STABILITY_SEED picks the die (default 1).
+"""
+
+import os
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
+
+import decision  # noqa: E402
+import gen_path  # noqa: E402
+import gen_sa  # noqa: E402
+import ngspice  # noqa: E402
+import saoffset  # noqa: E402
+import search  # noqa: E402
+from model import equations, noise  # noqa: E402
+from session import Session  # noqa: E402
+
+LIMITS = ROOT / "signoff" / "ferlatch.limits.toml"
+CONFIG = ROOT / "signoff" / "ferlatch.toml"
+BITS = 128
+STEP_CODE = 8
+NODE_FF = 41.0
+NOISE_BAND = "dec 10 1k 100G"
+DIODES = {"tt", "ss", "ff"}
+
+
+def corners(path=LIMITS):
+    table = tomllib.loads(Path(path).read_text()).get("corner", [])
+    if not table:
+        raise ValueError(f"no corners in {path}")
+    return {corner["name"]: corner for corner in table}
+
+
+def header(corner, seed, options):
+    models = ngspice.MODELS
+    process = corner["process"]
+    res, cap, hbt = (corner.get(key, "typ") for key in ("res", "cap", "hbt"))
+    return "\n".join([
+        f"* {corner['name']} seed {seed}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}_mismatch",
+        f".lib {models}/cornerMOShv.lib mos_{process}_mismatch",
+        f".lib {models}/cornerRES.lib res_{res}_mismatch",
+        f".lib {models}/cornerCAP.lib cap_{cap}_mismatch",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}_mismatch",
+        f".lib {models}/cornerDIO.lib dio_{process if process in DIODES else 'tt'}",
+        f".option seed={seed} {options}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}", ""])
+
+
+def pairs_deck(head, netlist):
+    lines = ["* pairs", f".include {head}", f".include {netlist}", "vdd vdd 0 {vdd}", ""]
+    for bit in range(BITS):
+        lines += [f"xa{bit} vdd 0 vdd 0 bla{bit} 0 fl_cell", f"xb{bit} vdd 0 vdd 0 blb{bit} 0 fl_cell"]
+    lines += ["", ".option klu", ".control", "op"]
+    lines += [f"let d{bit} = 1000 * (v(bla{bit}) - v(blb{bit}))" for bit in range(BITS)]
+    lines += ["print " + " ".join(f"d{bit}" for bit in range(BITS)), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def differences(figures):
+    try:
+        return [figures[f"d{bit}"][-1] for bit in range(BITS)]
+    except KeyError as missing:
+        raise ngspice.SimulationError(f"no pair difference {missing}") from None
+
+
+def path_deck(head, netlist):
+    lines = ["* ladder skew", f".include {head}", f".include {netlist}",
+             ".param " + " ".join(f"b{bit}=0" for bit in range(6)), "vdd vdd 0 {vdd}"]
+    for bit in range(6):
+        lines += [f"vt{bit} t{bit}_s 0 {{b{bit}*vdd}}", f"rt{bit} t{bit}_s t{bit} 1k"]
+    lines += ["ven en_s 0 {vdd}", "ren en_s en 1k"]
+    lines += gen_path.selects() + gen_path.cells() + gen_path.mux_and_ladder() + gen_path.closed_gates()
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+class Ladder:
+    """Skew at the bitlines against code 0, by .op on the reduced path."""
+
+    def __init__(self, session):
+        self.session = session
+        self.count = 0
+        self.skews = {}
+        self.zero = self.difference(0)
+
+    def difference(self, code):
+        bits = [(abs(code) >> bit) & 1 for bit in range(5)] + [int(code < 0)]
+        self.count += 1
+        lines = [f"alter @vt{bit}[dc] = {level * self.supply():.6g}" for bit, level in enumerate(bits)]
+        lines += ["op", f"let diff_{self.count} = 1000 * (v(ina) - v(inb))", f"print diff_{self.count}"]
+        return decision.figure(self.session.figures(self.session.command("\n".join(lines))), f"diff_{self.count}")
+
+    def supply(self):
+        if not hasattr(self, "_supply"):
+            out = self.session.command("op\nlet supply = v(vdd)\nprint supply")
+            self._supply = decision.figure(self.session.figures(out), "supply")
+        return self._supply
+
+    def skew(self, code):
+        if code not in self.skews:
+            self.skews[code] = self.difference(code) - self.zero
+        return self.skews[code]
+
+    def step(self):
+        return (self.skew(STEP_CODE) - self.skew(-STEP_CODE)) / (2 * STEP_CODE)
+
+
+def noise_deck(head, netlist):
+    # no KLU, which breaks .noise. Without it the extracted amplifier's operating point at ss_cold failed, and
+    # it converges when the plain Newton attempt before gmin stepping is skipped.
+    lines = ["* sampled noise", f".include {head}", f".include {netlist}", ".options noopiter",
+             "vdd vdd 0 {vdd}", "vsa vdda 0 {vdd}",
+             "vtop vtop 0 {vdd}", "ven en_s 0 {vdd}", "ren en_s en 1k"]
+    lines += [f"rt{bit} 0 t{bit} 1k" for bit in range(6)]
+    lines.append("* the selected pair, its column's bitlines and the idle ones")
+    column = gen_sa.COLUMN
+    for side in "ab":
+        lines.append(f"x{side}pair vdd 0 vdd skew{side} bl{side}{column} 0 fl_cell")
+        for other in range(gen_sa.COLUMNS):
+            if other != column:
+                lines.append(f"xr{side}{other} bl{side}{other} 0 0 rhigh w=1u l={gen_sa.IDLE_LENGTH_UM}u")
+            lines.append(f"cbl{side}{other} bl{side}{other} 0 {gen_sa.BITLINE_FF}f")
+    lines += [f"rcs{other} {'vdd' if other == column else '0'} cs{other} 1k" for other in range(gen_sa.COLUMNS)]
+    lines += gen_path.mux_and_ladder(vtop="vtop") + gen_sa.clock(sample_first=True) + gen_sa.amplifier()
+    lines += ["", "* kT/C references of the two resistor kinds", "vref ref_s 0 dc {vdd/4} ac 1",
+              "xrhigh ref_s nhigh 0 rhigh w=1u l=15u", f"chigh nhigh 0 {NODE_FF:g}f",
+              "xrppd ref_s nppd 0 rppd w=1u l=20u", f"cppd nppd 0 {NODE_FF:g}f", ""]
+    lines.append(".control")
+    for name, output in (("network", "v(xsa.la, xsa.lb)"), ("rhigh", "v(nhigh)"), ("rppd", "v(nppd)")):
+        lines += [f"noise {output} vref {NOISE_BAND}",
+                  f"let {name}_mv = 1000 * onoise_total", f"print {name}_mv"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def amplifier_offset(head, netlist, folder):
+    with Session(saoffset.deck(head, netlist), folder, name="amplifier") as session:
+        amplifier = saoffset.Amplifier(session)
+        flip = search.find_flip(lambda mv: amplifier.place(1, mv), 0.0, saoffset.STEP_MV, widest=saoffset.WIDEST_MV)
+    # the bench's flip is the input that cancels the offset, so O is its negative
+    return -flip
+
+
+def corner_figures(corner, seed, options, netlist, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    head = folder / "header.spice"
+    head.write_text(header(corner, seed, options))
+    pairs = differences(ngspice.figures(ngspice.run(pairs_deck(head, netlist), folder, "pairs")))
+    sampled = ngspice.figures(ngspice.run(noise_deck(head, netlist), folder, "noise"))
+    figures = {name: decision.figure({key: values[-1] for key, values in sampled.items()}, f"{name}_mv")
+               for name in ("network", "rhigh", "rppd")}
+    offset = amplifier_offset(head, netlist, folder)
+    session = Session(path_deck(head, netlist), folder, name="ladder")
+    return pairs, offset, figures, session
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    seed = int(os.environ.get("STABILITY_SEED", "1"))
+    options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
+    table = corners()
+    if "tt" not in table:
+        raise ValueError("no tt corner")
+
+    measured = {}
+    try:
+        for name, corner in table.items():
+            pairs, offset, sampled, session = corner_figures(corner, seed, options, netlist, folder / name)
+            measured[name] = (pairs, offset, sampled, Ladder(session))
+        pairs, offset, sampled, ladder = measured["tt"]
+        flips = [equations.flip_point(difference, offset) for difference in pairs]
+        trim = equations.trim_code(flips, ladder.step())
+
+        kept = {}
+        print(f"seed = {seed}")
+        print(f"trim_code = {trim}")
+        for name, (pairs, offset, sampled, ladder) in measured.items():
+            step = ladder.step()
+            flips = [equations.flip_point(difference, offset) for difference in pairs]
+            own = equations.trim_code(flips, step)
+            latch = noise.latch(table[name]["temp"], NODE_FF)
+            sigma = noise.total(sampled["network"], latch)
+            kept[name] = (pairs, offset, ladder.skew(trim))
+            reference = noise.sampled(table[name]["temp"], NODE_FF)
+            print(f"{name}_offset_mv = {offset:.4f}")
+            print(f"{name}_pair_sigma_mv = {statistics.pstdev(pairs):.4f}")
+            print(f"{name}_step_mv = {step:.4f}")
+            print(f"{name}_own_trim_code = {own}")
+            print(f"{name}_residual_mv = {ladder.skew(own) + offset:.4f}")
+            print(f"{name}_in_range_fraction = {equations.in_range_share(flips, step):.4f}")
+            print(f"{name}_network_noise_mv = {sampled['network']:.4f}")
+            print(f"{name}_latch_noise_mv = {latch:.4f}")
+            print(f"{name}_unstable_fraction = {equations.unstable_share(flips, own, step, sigma):.4f}")
+            print(f"{name}_rhigh_ktc_ratio = {sampled['rhigh'] / reference:.4f}")
+            print(f"{name}_rppd_ktc_ratio = {sampled['rppd'] / reference:.4f}")
+    finally:
+        for *_, ladder in measured.values():
+            ladder.session.close()
+
+    pairs, offset, sampled, ladder = measured["tt"]
+    flips = [equations.flip_point(difference, offset) for difference in pairs]
+    sigma = noise.total(sampled["network"], noise.latch(table["tt"]["temp"], NODE_FF))
+    print(f"offset_abs_mv = {abs(offset):.4f}")
+    print(f"noise_mv = {sigma:.4f}")
+    print(f"unstable_fraction = {equations.unstable_share(flips, trim, ladder.step(), sigma):.4f}")
+    print(f"kept_fraction = {equations.kept_share(kept):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, search.SearchError, KeyError, OSError, ValueError) as error:
+        sys.exit(f"stability: {error}")

@@ -1,0 +1,81 @@
+import pytest
+
+import agreement
+import ngspice
+import search
+import stability
+import stability_seeds
+
+
+def test_corner_table_is_the_locked_one():
+    corners = stability.corners()
+    assert list(corners) == ["tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot"]
+    assert corners["ss_cold"]["vdd"] == 0.9 and corners["ss_cold"]["temp"] == -20
+
+
+def test_missing_corner_table_fails(tmp_path):
+    empty = tmp_path / "limits.toml"
+    empty.write_text('kind = "models"\n')
+    with pytest.raises(ValueError):
+        stability.corners(empty)
+
+
+def test_header_draws_mismatch_at_the_corner():
+    corner = {"name": "ss_cold", "process": "ss", "vdd": 0.9, "temp": -20, "res": "wcs", "cap": "wcs"}
+    text = stability.header(corner, 7, "reltol=1e-4")
+    assert "mos_ss_mismatch" in text and "res_wcs_mismatch" in text and "hbt_typ_mismatch" in text
+    assert ".option seed=7 reltol=1e-4" in text and ".temp -20" in text and ".param vdd=0.9" in text
+    assert "dio_ss" in stability.header(corner, 7, "")
+    assert "dio_tt" in stability.header(dict(corner, process="sf"), 7, "")
+
+
+def test_pair_differences_in_order_and_missing_one_fails():
+    figures = {f"d{bit}": [float(bit)] for bit in range(stability.BITS)}
+    assert stability.differences(figures)[:3] == [0.0, 1.0, 2.0]
+    del figures["d5"]
+    with pytest.raises(ngspice.SimulationError):
+        stability.differences(figures)
+
+
+def test_pairs_deck_reads_both_sides_of_every_pair():
+    text = stability.pairs_deck("h.spice", "n.spice")
+    assert text.count("fl_cell") == 2 * stability.BITS
+    assert "let d127 = 1000 * (v(bla127) - v(blb127))" in text
+
+
+def test_noise_deck_has_no_klu():
+    text = stability.noise_deck("h.spice", "n.spice")
+    assert "klu" not in text.lower()
+    assert "noise v(xsa.la, xsa.lb) vref" in text
+
+
+def point(x, high, soft):
+    return search.Point(x, high, (soft,))
+
+
+def test_flip_inside_the_bracket_from_the_split():
+    readings = {0.0: point(0.0, False, -3.0), 0.09: point(0.09, True, 6.0)}
+    assert agreement.flip(lambda mv: readings[round(mv, 3)], 0.045, 0.09) == pytest.approx(0.03)
+
+
+def test_within_falls_back_on_the_middle():
+    points = [point(0.0, False, 5.0), point(0.1, True, -5.0)]
+    assert search.within(points) == pytest.approx(0.05)
+    with pytest.raises(search.SearchError):
+        search.within([point(0.0, False, -1.0)])
+
+
+def test_seed_figures_parse_and_fail():
+    text = "seed = 3\noffset_abs_mv = 1.2\nnoise_mv = 0.5\nunstable_fraction = 0.3\nkept_fraction = 0.8\ntrim_code = -2\n"
+    assert stability_seeds.parse(text, 3)["kept_fraction"] == pytest.approx(0.8)
+    with pytest.raises(stability_seeds.RunError):
+        stability_seeds.parse(text, 4)
+    with pytest.raises(stability_seeds.RunError):
+        stability_seeds.parse(text.replace("kept_fraction", "kept"), 3)
+
+
+def test_seed_table_counts_dies_that_keep_ninety_percent():
+    figures = {"offset_abs_mv": 1.0, "noise_mv": 0.5, "unstable_fraction": 0.3, "trim_code": 1}
+    results = {1: dict(figures, kept_fraction=0.95), 2: dict(figures, kept_fraction=0.8)}
+    assert "1 of 2 dies at 0.9 or more" in stability_seeds.table(results)
+    assert "least 0.800, most 0.950" in stability_seeds.table({2: results[2], 1: results[1]})
