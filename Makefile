@@ -3,13 +3,13 @@ VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 SEED ?= 7
 CONFIGS := signoff/sa.toml signoff/ferlatch.toml
-ROWS ?= 0
+ROWS ?= all
 JOBS ?= 3
 
-.PHONY: die test unit signoff gds picture crossings longruns saoffset300 trim300 cellpair300 ladder30 stability20 tables generated clean
+.PHONY: die test unit signoff gds picture crossings longruns saoffset300 trim300 cellpair300 ladder30 stability20 plots tables generated clean
 
 die: $(VENV)/ready
-	$(RUN) python3 tools/read_die.py --seed $(SEED) --rows $(ROWS)
+	$(RUN) python3 tools/read_die.py --seed $(SEED) --rows $(ROWS) --jobs $(JOBS)
 
 test: gds unit signoff
 
@@ -41,6 +41,9 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/python -m pip install -q -r requirements.txt
 	touch $@
+
+plots: $(VENV)/ready
+	$(RUN) python3 tools/plots.py build/signoff/ferlatch doc/plots
 
 tables: $(VENV)/ready
 	$(RUN) python3 tools/gmid.py

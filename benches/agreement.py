@@ -53,6 +53,7 @@ class Agreement(trim.ReducedPath):
 
     def __init__(self, session):
         super().__init__(session)
+        self.legs = []
         out = session.command("let common = (v(ina) + v(inb)) / 2\nprint common")
         self.common = decision.figure(session.figures(out), "common")
 
@@ -61,18 +62,33 @@ class Agreement(trim.ReducedPath):
         self.session.command("\n".join([f"alter @vcol[dc] = {self.supply:.6g}", "alter @vleg[dc] = 0",
                                         f"alter @va[dc] = {self.common:.9g}", f"alter @vb[dc] = {self.common:.9g}"]))
 
+    def command(self, mv):
+        """The bench difference that should reach mv at the inputs, along the line through the last two
+        readings, because the legs pass a little less than all of it."""
+        readings = list(dict(self.legs).items())
+        if len(readings) < 2:
+            return mv
+        (command1, reached1), (command2, reached2) = readings[-2:]
+        gain = (reached2 - reached1) / (command2 - command1)
+        if not 0.2 <= gain <= 2:
+            return mv
+        return command2 + (mv - reached2) / gain
+
     def offset_place(self, mv):
         """One decision with every column off and the legs driving mv, as a point at the input it reached."""
+        command = self.command(mv)
         lines = decision.holding(1, self.previous)
         self.previous = 1
         lines += [f"alter @vt{bit}[dc] = 0" for bit in range(6)]
         lines += [f"alter @vtop[dc] = {self.supply:.6g}", "alter @vcol[dc] = 0",
                   f"alter @vleg[dc] = {self.supply:.6g}",
-                  f"alter @va[dc] = {self.common + mv / 2000:.9g}", f"alter @vb[dc] = {self.common - mv / 2000:.9g}"]
+                  f"alter @va[dc] = {self.common + command / 2000:.9g}",
+                  f"alter @vb[dc] = {self.common - command / 2000:.9g}"]
         self.session.command("\n".join(lines))
         self.count += 1
         reading = decision.read(self.session, self.count, gen_sa.DECIDE_NS, trim.MAX_STEP_NS, fallback=FALLBACK)
         self.retries += reading.retried
+        self.legs.append((command, reading.input_mv))
         return search.Point(reading.input_mv, reading.high, reading.soft_mv)
 
 
@@ -121,6 +137,8 @@ def main():
     print(f"flip_model_mv = {model:.4f}")
     print(f"flip_transistors_mv = {transistors:.4f}")
     print(f"flip_error_mv = {model - transistors:.4f}")
+    (command1, reached1), (command2, reached2) = path.legs[:2]
+    print(f"legs_gain = {(reached2 - reached1) / (command2 - command1):.4f}")
     print(f"simulations = {path.count}")
     print(f"retried = {path.retries}")
 

@@ -1,5 +1,6 @@
 import pytest
 
+import decision
 import gen_sa
 import ngspice
 import saoffset
@@ -30,7 +31,7 @@ def test_offsets_beyond_the_widest_search_fail():
 
 
 REPLY = "supply = 0.9\n" + "".join(f"q_{n} = 0.9\nqb_{n} = 1e-09\nvdd_{n} = 0.9\ninput_{n} = -3.25\n"
-                                  + "".join(f"soft_{n}_{k} = {12.5 * (k + 1)}\n" for k in range(4)) for n in (1, 2))
+                                  + "".join(f"soft_{n}_{k} = {12.5 * (k + 1)}\n" for k in range(len(decision.SOFT_NS))) for n in (1, 2))
 
 
 def test_amplifier_sets_both_inputs_and_resets_only_for_a_new_previous_decision():
@@ -38,7 +39,7 @@ def test_amplifier_sets_both_inputs_and_resets_only_for_a_new_previous_decision(
     amp = saoffset.Amplifier(session)
     assert amp.supply == 0.9
     point = amp.place(0, -3.25)
-    assert point == search.Point(-3.25, True, (12.5, 25.0, 37.5, 50.0))
+    assert point == search.Point(-3.25, True, tuple(12.5 * (k + 1) for k in range(len(decision.SOFT_NS))))
     setting = session.sent[1].splitlines()
     assert setting[:2] == ["alterparam prev=0", "reset"]
     assert "alter @va[dc] = 0.223375" in setting and "alter @vb[dc] = 0.226625" in setting

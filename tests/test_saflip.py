@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+import decision
 import ngspice
 import saflip
 import search
@@ -47,7 +48,7 @@ def test_report_gives_the_worse_of_the_two_searches():
 
 
 def test_reader_sends_the_difference_and_previous_decision():
-    soft = "".join(f"soft_1_{k} = -1.0\n" for k in range(4))
+    soft = "".join(f"soft_1_{k} = -1.0\n" for k in range(len(decision.SOFT_NS)))
     session = FakeSession("q_1 = 1e-09\nqb_1 = 0.9\nvdd_1 = 0.9\ninput_1 = 0.375\n" + soft)
     assert saflip.Reader(session)(1, 0.375) is False
     sent = session.sent[0]

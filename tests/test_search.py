@@ -14,7 +14,7 @@ def comparator(flip, lag=0.0, gain=2.0, soft=True):
 
 
 @pytest.mark.parametrize("flip", [0.0, 1.23, -1.23, 3.08, -9.9, 15.2, -31.0, 0.049, -0.051])
-@pytest.mark.parametrize("lag", [0.0, 0.2, -0.2, 2.0])
+@pytest.mark.parametrize("lag", [0.0, 0.2, -0.2, 2.0, 0.015, -0.015])
 def test_find_flip_known_answer(flip, lag):
     place, readings = comparator(flip, lag)
     found = search.find_flip(place, 0.0, 4.0)
@@ -98,3 +98,16 @@ def test_nearest_prefers_the_smaller_code_on_a_tie():
                                                      (0.4, -0.05, 0.4), (-0.05, 0.4, 0.4)])
 def test_worse_keeps_the_larger_magnitude_and_its_sign_in_both_orders(first, second, expected):
     assert search.worse(first, second) == expected
+
+
+@pytest.mark.parametrize("flip", [0.17, 1.23, 3.08])
+def test_find_flip_closes_where_readings_land_short_of_their_aim(flip):
+    readings = []
+
+    def place(x):
+        reached = 0.99 * x
+        readings.append(reached)
+        return search.Point(reached, reached > flip, (2.0 * (reached - flip + 0.015),))
+    found = search.find_flip(place, 0.0, 4.0)
+    assert abs(found - flip) <= search.TOLERANCE_MV / 2
+    assert len(readings) <= 14

@@ -1,5 +1,6 @@
 import pytest
 
+import decision
 import ngspice
 import search
 import trim
@@ -94,7 +95,7 @@ def reply(*readings):
     text = "supply = 0.9\nown = 0.2\n"
     for n, (q, soft, mv) in enumerate(readings, 1):
         text += f"q_{n} = {q}\nqb_{n} = {0.9 - q}\nvdd_{n} = 0.9\ninput_{n} = {mv}\ndiff_{n} = {mv}\n"
-        text += "".join(f"soft_{n}_{k} = {soft}\n" for k in range(4))
+        text += "".join(f"soft_{n}_{k} = {soft}\n" for k in range(len(decision.SOFT_NS)))
     return text
 
 
@@ -153,7 +154,7 @@ def test_place_sets_the_code_and_top_and_resets_only_for_a_new_previous_decision
     session = FakeSession(reply((0.9, 2.5, -1.3), (0.9, 2.5, -1.3)))
     path = trim.ReducedPath(session)
     point = path.place(0, -1.3)
-    assert point == search.Point(-1.3, True, (2.5,) * 4)
+    assert point == search.Point(-1.3, True, (2.5,) * len(decision.SOFT_NS))
     sent = session.sent[1].splitlines()
     assert sent[:2] == ["alterparam prev=0", "reset"]
     assert "alter @vt5[dc] = 0.9" in sent and "alter @vt0[dc] = 0.9" in sent

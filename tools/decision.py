@@ -7,7 +7,7 @@ import ngspice
 # the latch split is read at these times after se crosses half the supply. A later split crosses zero
 # closer to the flip, because at 0.5 ns the nmos pair has not yet acted and the zero can lie 3 mV away, but
 # at fast corners it saturates within a millivolt, so a search uses the latest one that has not.
-SOFT_NS = (0.5, 1.0, 2.0, 3.0)
+SOFT_NS = (0.25, 0.5, 1.0, 2.0, 3.0)
 
 
 class Reading(NamedTuple):

@@ -77,9 +77,11 @@ def find_flip(place, start, step, tolerance=TOLERANCE_MV, widest=48.0, limit=30)
     points = [place(start - step / 2), place(start + step / 2)]
     low, high = bracket(points, tolerance)
 
-    # walk out until both decisions are seen: to just past the soft figure's zero where it lies ahead,
-    # in short doubling paces where it lies behind, in doubling steps where it does not rise
+    # walk out until both decisions are seen: to just past the soft figure's zero where it lies ahead, by
+    # at most half the first step and then twice the last because the zero of two far readings can lie
+    # millivolts off, in short doubling paces where it lies behind, in doubling steps where it does not rise
     pace = max(tolerance, step / 8)
+    reach = step / 2
     while low is None or high is None:
         ends = sorted(points)
         direction, nearest, inner = (-1, ends[0], ends[1]) if low is None else (1, ends[-1], ends[-2])
@@ -90,7 +92,8 @@ def find_flip(place, start, step, tolerance=TOLERANCE_MV, widest=48.0, limit=30)
         else:
             aim = (guess - nearest.x) * direction + tolerance / 2
             if aim > 0:
-                move = min(max(aim, tolerance), 4 * step)
+                move = min(max(aim, tolerance), reach)
+                reach *= 2
             else:
                 move = pace
                 pace *= 2
@@ -103,13 +106,17 @@ def find_flip(place, start, step, tolerance=TOLERANCE_MV, widest=48.0, limit=30)
     # read at the soft figure's zero while it lies well inside, else step in from the end nearest it and
     # double the pace while the readings stay on that side. The first pace is short of the tolerance because
     # a reading can land a little past its aim.
+    # A reading at the zero that leaves more than half the bracket, as where the zero lies just short of the
+    # flip and the readings creep up on it, is followed by a step.
     pace = 0.9 * tolerance
+    trusted = True
     while high.x - low.x > tolerance:
         if len(points) >= limit:
             raise SearchError(f"no closing bracket after {limit} readings")
+        width = high.x - low.x
         guess = soft_zero(low, high)
         from_low = guess is None or guess - low.x <= high.x - guess
-        if guess is not None and low.x + pace < guess < high.x - pace:
+        if trusted and guess is not None and low.x + pace < guess < high.x - pace:
             x = guess
         elif high.x - low.x <= 2 * pace:
             x = 0.5 * (low.x + high.x)
@@ -120,6 +127,7 @@ def find_flip(place, start, step, tolerance=TOLERANCE_MV, widest=48.0, limit=30)
         if x != guess and point.high != from_low:
             pace *= 2
         low, high = bracket(points, tolerance)
+        trusted = x != guess or high.x - low.x <= width / 2
     return 0.5 * (low.x + high.x)
 
 
