@@ -18,8 +18,10 @@ STEP_MV = 4.0
 WIDEST_MV = 48.0
 MAX_STEP_NS = 1.0
 # trapezoidal steps at the tight tolerance moved flip points by under 0.02 mV from gear at the same
-# tolerance in the fixture, and run faster on the reduced path
-OPTIONS = ".options reltol=1e-4 method=trap trtol=15"
+# tolerance in the fixture, and run faster on the reduced path. trtol 15 and fewer, larger gmin steps at the
+# operating points (the first Newton attempt there never converges) cut the trim bench's time by a fifth,
+# with the same trim figures on the same seeds.
+OPTIONS = ".options reltol=1e-4 method=trap trtol=15 noopiter gminfactor=100"
 
 # a decision whose time step collapses with trapezoidal steps, as in 3 of 300 trim samples at ss_cold just as
 # the latch resolved, is read again with gear steps
