@@ -1,9 +1,7 @@
 """Self-checking bench of fl_seq in Icarus, with flip points from the model and hand-made edge cases."""
 
 import os
-import shutil
 import struct
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,6 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import die, equations  # noqa: E402
+
+import icarus  # noqa: E402
 
 CODES = equations.CODES
 BITS = die.BITS
@@ -226,28 +226,17 @@ def cases():
             model_case("seed3", 3, 1.32, reset_at=2500), edge_case()]
 
 
-def run(command, folder):
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=RUN_SECONDS)
-    with (folder / "stderr.log").open("a") as log:
-        log.write(done.stderr)
-    if done.returncode != 0:
-        raise RuntimeError(f"{command[0]} exited with {done.returncode}: {done.stderr.strip()[-400:]}")
-    return done.stdout
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise RuntimeError(f"{tool} is not on the path")
-    run(["iverilog", "-g2012", "-o", "seqbench.vvp"] + [str(source) for source in SOURCES], folder)
+    icarus.compile(SOURCES, "seqbench.vvp", folder, RUN_SECONDS)
 
     failures = []
     for case in cases():
         write(case, folder / case.name)
-        output = run(["vvp", "-n", "seqbench.vvp", f"+flips={case.name}/flips.hex",
-                      f"+inverts={case.name}/inverts.hex", f"+step={to_hex(case.step_mv)}",
-                      f"+reset_at={case.reset_at}", f"+poke={case.poke}", f"+sweeps={case.sweeps}"], folder)
+        output = icarus.run(["vvp", "-n", "seqbench.vvp", f"+flips={case.name}/flips.hex",
+                             f"+inverts={case.name}/inverts.hex", f"+step={to_hex(case.step_mv)}",
+                             f"+reset_at={case.reset_at}", f"+poke={case.poke}", f"+sweeps={case.sweeps}"],
+                            folder, RUN_SECONDS)
         (folder / case.name / "vvp.log").write_text(output)
         failures += check(case, output.splitlines())
 

@@ -1,9 +1,9 @@
 """Reset test of fl_seq in Icarus, with unknown levels on start and q."""
 
 import os
-import shutil
-import subprocess
 from pathlib import Path
+
+import icarus
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "benches/seqreset_tb.sv", ROOT / "logic/fl_seq.sv"]
@@ -42,22 +42,10 @@ def unknown_outputs(lines):
     return problems
 
 
-def run(command, folder):
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=RUN_SECONDS)
-    with (folder / "stderr.log").open("a") as log:
-        log.write(done.stderr)
-    if done.returncode != 0:
-        raise RuntimeError(f"{command[0]} exited with {done.returncode}: {done.stderr.strip()[-400:]}")
-    return done.stdout
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise RuntimeError(f"{tool} is not on the path")
-    run(["iverilog", "-g2012", "-o", "seqreset.vvp"] + [str(source) for source in SOURCES], folder)
-    output = run(["vvp", "-n", "seqreset.vvp"], folder)
+    icarus.compile(SOURCES, "seqreset.vvp", folder, RUN_SECONDS)
+    output = icarus.run(["vvp", "-n", "seqreset.vvp"], folder, RUN_SECONDS)
     (folder / "vvp.log").write_text(output)
 
     problems = unknown_outputs(output.splitlines())

@@ -136,8 +136,14 @@ Review of the remaining plan
      - An offset taken from a second fl_sa, or a bench source left on ina, spreads or scales the model's
        error far past 0.5 mV.
      - blocks the model rows
-     - O from the path's own amplifier through a gated mux-like leg, off for the path search.
-     - pending (``model``), with the model rows
+     - One reduced path and one fl_sa per sample in one session. O is searched through a kit NMOS like a
+       mux leg on each input, gated through 1 kOhm with every column select low, and that leg is off for the
+       path search. Both flip points are read as the input difference that they reached, so D cancels from
+       the error. The bench prints D, O and both flip points per sample.
+     - model bench (model_flip_mean, model_flip_sigma): errors within 0.024 mV in mean and 0.039 mV in sigma
+       at every corner, 0.11 mV at most in 100 samples; the transistors' flip sigma against the root sum of
+       D's and O's, 4.48 against 4.62 mV at tt (datasheet); unit tests of the model with an offset of each
+       sign
    * - R11
      - At ss_cold one femtofarad more on la than on lb costs 1.65 mV and 0.65 fF takes se_to_valid past
        5 ns, and a single-row common-centroid pair cannot be balanced by mirroring.
@@ -154,6 +160,18 @@ Review of the remaining plan
      - la, lb, hq and hqb are labelled on metal in the top cell. The planted fault leaves out one vss shield
        of the crossing channel, which puts 1.17 fF more on la and moves the flip point to 1.7 to 3.0 mV.
      - fault channel_shield_left_out on sa_drawn_flip; the unpatched cell flips at 0.047 mV
+
+   * - R13
+     - D and the ladder's skew scale with vdd and O does not, so with the trim set at tt a die whose O is one
+       sigma keeps only 85 to 90 % of its bits across the corners, and the ladder's steps cannot come from
+       another bench.
+     - stretch row bit_stability likely missed
+     - The stability bench simulates 128 pairs, the amplifier, the ladder and .noise at all five corners
+       itself, from the corner table of the locked limits, and prints abs(O) and the unstable share beside
+       the kept share. O also moves between corners by up to 2 mV on one die, which the finding did not
+       count, and the kept share follows abs(O) only loosely.
+     - stability bench (0.898 for die seed 1), ``make stability20`` (median 0.836, 4 of 20 dies at 0.9 or more), recorded in the
+       datasheet; pending as ``stability_stretch``
 
 Settling against leakage
 ------------------------

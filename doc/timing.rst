@@ -8,13 +8,10 @@ well inside CI's 120 min.
 Final run
 ---------
 
-The final run was ``.ci/run`` on a clean clone of commit c7de28a, with an empty HOME and ``/usr/bin/time -v``,
-on 8 cores. It took 20 min 26 s of wall time and 122.9 min of CPU time (7313 s user, 63 s system), and ended
-SIGNOFF OPEN for the read path and SIGNOFF PASS for the drawn sense amplifier. The set-up, the drawing of fl_sa
-and the 274 unit tests took under a minute. A second clean-clone run on commit 5600dfc, which changed only the
-documents and the order of the two configurations, took 20 min 48 s and 125.8 min of CPU time and gave the same
-spec table. A third on commit 4af97e3, the last change to code, took 19 min 25 s and 116.6 min of CPU time,
-exit 0, with the same spec table again. The tables below come from the first run.
+The final run was ``.ci/run`` on a clean clone of commit 18534ca, with an empty HOME and ``/usr/bin/time -v``,
+on 8 cores. It took 24 min 56 s of wall time and 161.0 min of CPU time (9560 s user, 100 s system), exit 0, and
+ended SIGNOFF PASS for both configurations. The set-up, the drawing of fl_sa and the 459 unit tests took under
+a minute.
 
 .. list-table::
    :header-rows: 1
@@ -24,13 +21,14 @@ exit 0, with the same spec table again. The tables below come from the first run
      - Wall time
      - Contents
    * - spec, read path
-     - 902 s
+     - 1194 s
      - every bench below at its corners and samples
    * - faults, read path
-     - 304 s
-     - swapped_rows, the read bench at tt on the patched array
+     - 271 s
+     - swapped_rows (the read at tt), wide_cell_units (cellpair at every corner), negative_sweep_decrements
+       (seqbench)
    * - drc, lvs, pex, spec and faults, drawn sense amplifier
-     - 18 s
+     - 16 s
      - KLayout's DRC, Magic and Netgen, saflip at three corners, sabalance, channel_shield_left_out
    * - lock and the checks that do not apply
      - 0 s
@@ -48,25 +46,32 @@ exit 0, with the same spec table again. The tables below come from the first run
      - Notes
    * - read
      - 5
-     - 26.4 min
-     - 5.5 min
+     - 24.7 min
+     - 5.3 min
      - 35 min
-     - one whole-path run per corner, 5.3 min each
+     - one whole-path run per corner, about 5 min each
    * - trim
      - 180
-     - 71.1 min
-     - 9.6 min
+     - 69.8 min
+     - 14.6 min
      - 25 min
-     - 24 s a sample, 9 to 10 decisions and one or two operating points; the sf crossing adds 30 samples
+     - 23 s a sample, 9.6 readings on average (decisions and operating points); the sf crossing adds 30
+       samples
+   * - model
+     - 100
+     - 40.5 min
+     - 5.5 min
+     - 30 min
+     - 24 s a sample, 9.4 readings on average
    * - saoffset
      - 180
-     - 11.1 min
-     - 12.5 min
+     - 10.2 min
+     - 17.4 min
      - 15 min
-     - 3.7 s a sample, 6 to 13 decisions; the sf crossing adds 30 samples
+     - 3.4 s a sample, 7.8 decisions on average; the sf crossing adds 30 samples
    * - cellpair
      - 150
-     - 2.8 min
+     - 2.9 min
      - 1.0 min
      - 5 min
      - one operating point of the reduced path
@@ -77,11 +82,17 @@ exit 0, with the same spec table again. The tables below come from the first run
      - 5 min
      - 63 codes by a DC sweep of the reduced path
    * - saresolve, sadelay, saenergy
-     - 152
-     - 5.4 min
+     - 156
+     - 6.2 min
      - 1.4 min
      - 5 min
-     - two reads a sample
+     - two reads a sample, sadelay at every corner
+   * - stability, seqbench, seqreset, seqflow
+     - 4
+     - 1.6 min
+     - 0.8 min
+     - 15 min
+     - the stability bench (0.8 min) and the flow (0.8 min)
    * - kitrules
      - 1
      - under 0.1 min
@@ -95,21 +106,23 @@ exit 0, with the same spec table again. The tables below come from the first run
      - 5 min
      - DRC, LVS, extraction, saflip and sabalance
    * - faults
-     - 2
-     - about 5 min
-     - 5.1 min
+     - 3
+     - about 8 min
+     - 4.5 min
      - 10 min
-     - the read at tt on the patched array, and saflip on the patched layout
+     - the read at tt, cellpair at every corner and seqbench, each on its patched copy
 
-The CPU times are the summed run times of each bench's folders (tools/runtimes.py), whose total of 118 min plus the
-faults' 5 min matches the 122.9 min that ``time`` gave. trim misses its budget of 25 min by 46 min, and the
-three short sense amplifier benches miss theirs by 0.4 min. trim takes most of what the other benches leave
-unused (28 min), so the run as a whole keeps 27 min of the 150 min for the
-model and the sequencer, against the 45 min that the plan gives them. This stands in signoff/pending as
-``ci_budget_trim``.
+The CPU times are the summed run times of each bench's folders (tools/runtimes.py), 157.3 min in all, against
+the 161.0 min that ``time`` gave for the whole run with its faults, so that measure reads a few percent high
+when every core is busy. The run misses the plan's
+150 min by 11 min. trim misses its budget of 25 min by 45 min and the model its 30 min by 10 min, while the
+stability bench, the sequencer and the read leave 24 min of theirs unused. Both stand in signoff/pending as
+``ci_budget_trim`` and ``ci_cpu_budget``.
 
-On 2 cores the spec check's 118 CPU-min would take about 59 min, and the faults check 5 min more, so the whole
-run would end near 65 min, against CI's stop at 120 min.
+A run of a bench costs about 40 % more CPU time when all 8 cores are busy than alone (trim at tt, seeds 3 and
+4: 14.0 and 17.6 s alone, about 23 s a sample in the whole run). On 2 cores the spec check's 157 CPU-min
+would take about 80 min and the faults check 4 min more, so the whole run would end near 85 min, against
+CI's stop at 120 min.
 
 Changes and their figures
 -------------------------
@@ -153,6 +166,25 @@ file to its last (tools/runtimes.py).
      - the reduced path in place of the whole array and its decoders
      - 172 s, 17 s
      - smallest step 0.946 and 0.949 at ss_cold, largest 1.147 and 1.140 at ff_hot
+   * - model, trim, saoffset
+     - the latch split also read at 0.25 ns after SE, walks bounded to half the first step and then twice the
+       last, a step after a reading at the split's zero that leaves more than half the bracket
+     - model at ff_hot, seeds 3, 4, 7 and 12: 15, 14, 16 and 16 readings before, 10, 8, 10 and 9 after
+     - flip errors -0.070, 0.000, -0.083 and 0.001 mV before, -0.068, 0.000, 0.068 and 0.001 mV after
+   * - saoffset, trim, model
+     - trtol 15 in place of 7
+     - 14.2 s and 12.6 s for four seeds together (saoffset, ss_cold, machine shared)
+     - offsets moved by at most 0.026 mV, within the bisection's 0.1 mV
+   * - trim, model, saoffset
+     - at the operating points no plain Newton attempt (noopiter) and gmin steps ten times larger
+       (gminfactor 100)
+     - 15.7 s and 18.2 s, 14.0 s and 17.6 s (trim, tt, seeds 3 and 4, each alone)
+     - the same residuals (0.5554 and -0.1808 mV), codes and simulations on both seeds; saoffset on six seeds
+       at each of ss_cold, ff_hot, fs_cold and sf at 0.9 V and -20 C converged in every decision
+   * - read
+     - trtol 15 in place of 7
+     - 317 s in the whole run before, 264 s alone (tt)
+     - bits read wrong 0 and 0, supply current 76.045 and 75.997 uA, CLK to Q change 51.597 and 51.578 ns
 
 Trapezoidal steps moved saoffset's flip points by under 0.02 mV from gear at reltol 1e-4 on four ss_cold
 seeds, while reltol 1e-3 moved them by up to 0.25 mV. In 3 of 300 trim samples at ss_cold the trapezoidal

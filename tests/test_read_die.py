@@ -175,15 +175,21 @@ def test_step_from_codes_plus_and_minus_8():
     assert read_die.Die(session).step() == pytest.approx(10.8 / 16)
 
 
+def fl_top_reading(session):
+    return decision.read(session, 5, read_die.DECIDE_NS, read_die.MAX_STEP_NS, instance=read_die.SA,
+                         fallback=read_die.FALLBACK, se=read_die.SE, inputs=read_die.INPUTS)
+
+
 def test_transient_reads_the_decision_its_split_and_input():
     soft = "".join(f"soft_5_{k} = {2.0 * (k + 1)}\n" for k in range(len(decision.SOFT_NS)))
     session = FakeSession("q_5 = 1.2\nqb_5 = 1e-9\nvdd_5 = 1.2\ninput_5 = -1.1\n" + soft)
-    reading = read_die.transient(session, 5)
+    reading = fl_top_reading(session)
     assert reading.high is True and reading.input_mv == pytest.approx(-1.1)
     assert reading.soft_mv == tuple(2.0 * (k + 1) for k in range(len(decision.SOFT_NS)))
     sent = session.sent[0].splitlines()
     assert "meas tran se_5 when v(xtop.se)=$&half_5 rise=1" in sent
     assert "let split_5 = 1000 * (v(xtop.xsa.la) - v(xtop.xsa.lb))" in sent
+    assert "let input_5 = 1000 * (v(xtop.ina)[0] - v(xtop.inb)[0])" in sent
 
 
 @pytest.mark.parametrize("reply", ["q_5 = 1.2\nqb_5 = 0\nvdd_5 = 1.2\n",
@@ -193,7 +199,7 @@ def test_transient_reads_the_decision_its_split_and_input():
                                    "soft_5_2 = 1\nsoft_5_3 = 1\n"])
 def test_transient_refuses_a_missing_garbled_or_undecided_figure(reply):
     with pytest.raises(ngspice.SimulationError):
-        read_die.transient(FakeSession(reply), 5)
+        fl_top_reading(FakeSession(reply))
 
 
 def test_report_counts_reads_against_the_model():

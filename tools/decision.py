@@ -43,37 +43,37 @@ def holding(previous, held):
     return [] if previous == held else [f"alterparam prev={previous}", "reset"]
 
 
-def read(session, label, stop_ns, max_step_ns, instance="xsa", fallback=None):
+def read(session, label, stop_ns, max_step_ns, instance="xsa", fallback=None, se="se", inputs=("ina", "inb")):
     """Decide once; the reading also gives the latch split soon after se and the input difference.
 
     fallback, a pair of option settings, retries a transient whose time step collapsed with the first
     setting and then restores the second.
     """
     try:
-        return transient(session, label, stop_ns, max_step_ns, instance)
+        return transient(session, label, stop_ns, max_step_ns, instance, se, inputs)
     except ngspice.SimulationError as error:
         if fallback is None or "Timestep too small" not in str(error):
             raise
     session.command(f"option {fallback[0]}")
     try:
-        return transient(session, f"{label}_again", stop_ns, max_step_ns, instance)._replace(retried=True)
+        return transient(session, f"{label}_again", stop_ns, max_step_ns, instance, se, inputs)._replace(retried=True)
     finally:
         session.command(f"option {fallback[1]}")
 
 
-def transient(session, label, stop_ns, max_step_ns, instance):
+def transient(session, label, stop_ns, max_step_ns, instance="xsa", se="se", inputs=("ina", "inb")):
     at = f"at={stop_ns}n"
     lines = [f"tran 0.1n {stop_ns}n 0 {max_step_ns}n",
              f"meas tran q_{label} find v(q) {at}", f"meas tran qb_{label} find v(qb) {at}",
              f"meas tran vdd_{label} find v(vdd) {at}",
              f"let half_{label} = v(vdd)[0] / 2",
-             f"meas tran se_{label} when v(se)=$&half_{label} rise=1",
+             f"meas tran se_{label} when v({se})=$&half_{label} rise=1",
              f"let split_{label} = 1000 * (v({instance}.la) - v({instance}.lb))"]
     for index, delay in enumerate(SOFT_NS):
         lines += [f"let soft_at_{label}_{index} = se_{label} + {delay:g}e-9",
                   f"meas tran soft_{label}_{index} find split_{label} at=$&soft_at_{label}_{index}"]
     lines += [
-             f"let input_{label} = 1000 * (v(ina)[0] - v(inb)[0])",
+             f"let input_{label} = 1000 * (v({inputs[0]})[0] - v({inputs[1]})[0])",
              f"print input_{label}"]
     figures = session.figures(session.command("\n".join(lines)))
     high = decision(figures, f"q_{label}", f"qb_{label}", f"vdd_{label}")

@@ -114,26 +114,6 @@ def deck(seed, vdd):
     return "\n".join(lines + [".end"]) + "\n"
 
 
-def transient(session, label):
-    """One decision from the sample-phase operating point, as decision.transient reads it, on fl_top's inner
-    nodes."""
-    at = f"at={DECIDE_NS}n"
-    lines = [f"tran 0.1n {DECIDE_NS}n 0 {MAX_STEP_NS}n",
-             f"meas tran q_{label} find v(q) {at}", f"meas tran qb_{label} find v(qb) {at}",
-             f"meas tran vdd_{label} find v(vdd) {at}",
-             f"let half_{label} = v(vdd)[0] / 2",
-             f"meas tran se_{label} when v({SE})=$&half_{label} rise=1",
-             f"let split_{label} = 1000 * (v({SA}.la) - v({SA}.lb))"]
-    for index, delay in enumerate(decision.SOFT_NS):
-        lines += [f"let soft_at_{label}_{index} = se_{label} + {delay:g}e-9",
-                  f"meas tran soft_{label}_{index} find split_{label} at=$&soft_at_{label}_{index}"]
-    lines += [f"let input_{label} = 1000 * (v({INPUTS[0]})[0] - v({INPUTS[1]})[0])", f"print input_{label}"]
-    figures = session.figures(session.command("\n".join(lines)))
-    high = decision.decision(figures, f"q_{label}", f"qb_{label}", f"vdd_{label}")
-    soft = tuple(decision.figure(figures, f"soft_{label}_{index}") for index in range(len(decision.SOFT_NS)))
-    return decision.Reading(high, soft, decision.figure(figures, f"input_{label}"))
-
-
 class Die:
     """fl_top of one seed in one session: operating points and decisions on pins set by alter."""
 
@@ -162,17 +142,10 @@ class Die:
 
     def decide(self):
         self.count += 1
-        try:
-            return transient(self.session, self.count)
-        except ngspice.SimulationError as error:
-            if "Timestep too small" not in str(error):
-                raise
-        self.retries += 1
-        self.session.command(f"option {FALLBACK[0]}")
-        try:
-            return transient(self.session, f"{self.count}_again")._replace(retried=True)
-        finally:
-            self.session.command(f"option {FALLBACK[1]}")
+        reading = decision.read(self.session, self.count, DECIDE_NS, MAX_STEP_NS, instance=SA, fallback=FALLBACK,
+                                se=SE, inputs=INPUTS)
+        self.retries += reading.retried
+        return reading
 
     def offset(self):
         """O in mV, the negative of the input difference at which a decision after a 1 flips, with the legs

@@ -46,6 +46,22 @@ writes build/gds/fl_sa.gds, and `make picture` draws doc/fl_sa_layout.png from i
 The extracted netlist (capacitance only) replaces the schematic in every bench that holds fl_sa. The nets
 from fl_phase to fl_sa stay schematic and carry 5 fF each in fl_top and in the benches' fixtures.
 
+## Model
+
+The Python model (model/) gives each bit's flip point as F = -(D + O), the skew at which its value changes, with
+D the pair's difference at the bitlines and O the amplifier's offset in the same sense. The ladder's step s
+turns skew into codes, the trim code is the median of round(F / s) over the die, and the residual after trim is
+T s + O. The read error of a bit in use is Q(abs(F - T s) / sigma_n), where sigma_n is an estimate from .noise
+of the sampling network plus the latch's own share. The model takes every parameter from simulations of the
+same corner and sample in the bench that uses it, and the datasheet gives its equations and figures.
+
+## Sequencer
+
+fl_seq (logic/fl_seq.sv) runs the tester's margin sweep on fl_top's pins, one read per CLK period. It reads each
+bit at code 0, then steps outward on each polarity (+1 to +31, then -1 to -31) to the first code whose read
+differs, and reports the bit's value, its flip code in sign and magnitude (minus zero for none in range) and
+whether it flipped on both sides, through a narrow port with a valid strobe. The datasheet gives the ports.
+
 ## Verification
 
 | Bench | Kind | Rows |
@@ -57,6 +73,11 @@ from fl_phase to fl_sa stay schematic and carry 5 fF each in fl_top and in the b
 | ladder | deck, 63 codes by DC sweep through a selected pair on the reduced path | ladder_step_low, ladder_step_high |
 | trim | command on the reduced path with a stand-in pair of 81 times the device area | trimmed_offset, trimmed_offset_sf_cold |
 | kitrules | command, tools/kit_rules.py on the drawn fl_sa | lu_b_distance, m1_wide_space, m2_m5_wide_space, wide10_space |
+| model | command, agreement of the model with the transistors on the reduced path, one session a sample | model_flip_mean, model_flip_sigma |
+| stability | command, 128 pairs, the amplifier, the ladder and .noise at all five corners in one run | bit_stability |
+| seqbench | command, fl_seq in Icarus against a path model whose flip points come from the Python model | sequencer_bench |
+| seqreset | command, fl_seq in Icarus, every output after reset | sequencer_reset |
+| seqflow | command, fl_seq through the kit's stock OpenROAD flow, slow and fast corners, 5 % derate | sequencer_setup_slack, sequencer_hold_slack, sequencer_route_violations |
 | saflip | command, the extracted fl_sa driven at its own pins (signoff/sa.toml) | sa_drawn_flip |
 | sabalance | command, la against lb in the extracted netlist (signoff/sa.toml) | sa_balance_total, sa_balance_se, sa_balance_samp, sa_balance_sampb, sa_balance_dis |
 
@@ -67,20 +88,26 @@ falls. Their searches aim each reading with the latch split soon after SE and cl
 0.1 mV apart. The sf process at 0.9 V and -20 C, a crossing of the ranges that no locked corner has, is kept
 as the rows sa_offset_sigma_sf_cold and trimmed_offset_sf_cold.
 
-The planted fault swapped_rows (tests/faults) crosses two row lines of fl_array, and read_pattern_typical
-must catch it. The planted fault channel_shield_left_out leaves out one vss shield beside the la track, and
-sa_drawn_flip must catch it. The unit tests (`make unit`) cover the measurement code of the benches and
-tools.
+The planted faults (tests/faults) are patches applied to a copy of the project:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| swapped_rows | two row lines of fl_array crossed | read_pattern_typical |
+| wide_cell_units | the rhigh units of fl_cell drawn four times wider, which halves the pair sigma and with it the model's D | cell_pair_sigma |
+| channel_shield_left_out | one vss shield beside the la track left out of the layout | sa_drawn_flip |
+| negative_sweep_decrements | fl_seq's negative sweep steps the trim word down instead of raising its magnitude | sequencer_bench |
+
+The unit tests (`make unit`) cover the model's equations and the measurement code of the benches and tools.
 
 ## Results
 
 The figures are the worst over the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot) in signoff's spec table of
 the whole `signoff run signoff/ferlatch.toml` and `signoff run signoff/sa.toml` in `.ci/run` on a clean clone of
-commit c7de28a with an empty HOME, on 25 December 2026. Rows that the specification marks extracted come from the
-drawn fl_sa, extracted, with every other block on its schematic and estimated wire loads. The schematic figure
-beside them comes from `signoff sim --schematic` of the same benches on the same commit (saoffset at all five
-corners, trim at ss_cold only, sadelay at ss_cold and saenergy at tt). Statistical rows use 30 fixed mismatch
-seeds at each corner.
+commit 18534ca with an empty HOME, on 25 December 2026. Both ended SIGNOFF PASS. Rows that the specification
+marks extracted come from the drawn fl_sa, extracted, with every other block on its schematic and estimated
+wire loads. The schematic figures beside them come from `signoff sim --schematic` runs of the same circuits
+before this landing changed the searches (saoffset at all five corners, trim at ss_cold only, sadelay at ss_cold
+and saenergy at tt). Statistical rows use 30 fixed mismatch seeds at each corner, the model rows 20.
 
 | Row | Figure | Limit | Worst | At | From | Schematic | Status |
 |---|---|---|---|---|---|---|---|
@@ -88,35 +115,45 @@ seeds at each corner.
 | read_pattern | bits read wrong, every corner | at most 0 | 0 | all five | transistors | | met |
 | read_current | average supply current, 1.2 V, 10 MHz | at most 100 uA | 76.0 uA | tt | transistors | | met |
 | cell_pair_sigma | cell-pair difference sigma, 0.9 V | at least 2 mV | 2.79 mV | ff_hot | transistors | | met |
-| sa_offset_sigma | untrimmed offset sigma, 0.9 V | at most 4 mV | 1.93 mV | ff_hot | extracted | 2.32 mV (ff_hot) | met |
+| sa_offset_sigma | untrimmed offset sigma, 0.9 V | at most 4 mV | 1.94 mV | ff_hot | extracted | 2.32 mV (ff_hot) | met |
 | sa_resolve_10mv | share resolving +-10 mV, 0.9 V | at least 0.95 | 1 | every corner | extracted | | met |
-| trimmed_offset | share within 1 mV after trim, 0.9 V | at least 0.95 | 0.967 | ff_hot | extracted | 1 (ss_cold) | met |
+| trimmed_offset | share within 1 mV after trim, 0.9 V | at least 0.95 | 0.967 | ff_hot, sf_hot | extracted | 1 (ss_cold) | met |
 | se_to_valid | SE to valid output, ss_cold | at most 5 ns | 4.15 ns | ss_cold | extracted | 3.64 ns | met |
 | sa_energy | energy per bit, 1.2 V (stretch) | at most 400 fJ | 863 fJ | tt | extracted | 810 fJ | missed |
 | ladder_step_low | smallest step / (vdd/1800) | at least 0.75 | 0.949 | ss_cold | transistors | | met |
 | ladder_step_high | largest step / (vdd/1800) | at most 1.25 | 1.140 | ff_hot | transistors | | met |
-| model_flip_mean, model_flip_sigma | model against transistor flip points | within 0.5 mV | | | | | not built |
-| bit_stability | bits stable across corners (stretch) | at least 0.9 | | | | | not built |
-| sequencer rows | sequencer bench, reset, slack, routing | | | | | | not built |
+| model_flip_mean | mean of model minus transistor flip point | within +-0.5 mV | 0.024 mV | sf_hot | model against transistors, extracted fl_sa | | met |
+| model_flip_sigma | sigma of model minus transistor flip point | at most 0.5 mV | 0.039 mV | tt | model against transistors, extracted fl_sa | | met |
+| bit_stability | bits kept across corners, die seed 1 (stretch) | at least 0.9 | 0.898 | tt, all five | model | | missed |
+| sequencer_bench | failed checks of the self-checking bench | at most 0 | 0 | | logic | | met |
+| sequencer_reset | outputs unknown after reset in Icarus | at most 0 | 0 | | logic | | met |
+| sequencer_setup_slack | worst setup slack, routed, slow and fast, 5 % derate | at least 0 ns | 4.29 ns | slow | layout | | met |
+| sequencer_hold_slack | worst hold slack, routed, slow and fast, 5 % derate | at least 0 ns | 0.119 ns | fast | layout | | met |
+| sequencer_route_violations | detailed-route violations | at most 0 | 0 | | layout | | met |
 
 The project's own rows, in the same runs:
 
 | Row | Figure | Limit | Worst | At | Status |
 |---|---|---|---|---|---|
-| sa_previous_decision | flip-point shift, previous 1 against 0, every sample | within +-0.3 mV | 0.14 mV | fs_cold | met |
+| sa_previous_decision | flip-point shift, previous 1 against 0, every sample | within +-0.3 mV | 0.15 mV | fs_cold | met |
 | sa_offset_sigma_sf_cold | offset sigma at sf, 0.9 V, -20 C | at most 4 mV | 1.56 mV | sf, 0.9 V, -20 C | met |
 | trimmed_offset_sf_cold | share within 1 mV after trim at sf, 0.9 V, -20 C | at least 0.95 | 1 | sf, 0.9 V, -20 C | met |
+| se_to_valid_every_corner | SE to valid output at every corner | at most 5 ns | 4.15 ns | ss_cold | met |
 | lu_b_distance | N+ area outside NWell to a substrate tie, fl_sa | at most 20 um | 3.35 um | layout | met |
 | m1_wide_space, m2_m5_wide_space, wide10_space | short spaces beside wide metal, fl_sa | none | 0 | layout | met |
 | sa_drawn_flip | flip point of the extracted fl_sa without mismatch | within +-0.3 mV | 0.047 mV | tt, ss_cold, ff_hot | met |
 | sa_balance_total | la against lb, total wiring capacitance | within +-0.2 fF | 0.0005 fF | extraction | met |
 | sa_balance_se, _samp, _sampb, _dis | la against lb, coupling to each clock | within +-0.02 fF | 0.00002 fF | extraction | met |
 
-fl_sa is 549 um2 with 53 fF of extracted wiring, and passes the kit's DRC and LVS. fl_sa has no TopMetal2, so
-the TopMetal2 spacing rule has nothing to measure there. The planted faults swapped_rows and
-channel_shield_left_out were both caught. The clean-clone run took 20 min 26 s of wall time and 123 min of CPU
-time on 8 cores, a second one on commit 5600dfc took 20 min 48 s and 126 min, and a third on commit 4af97e3 took 19 min 25 s
-and 117 min, each with the same spec table (Sign-off run times).
+The model's flip points agree with the transistors' within 0.11 mV in every one of the 100 samples. Over the 20
+dies of `make stability20` the share of bits kept across the corners has a median of 0.836 and reaches
+0.9 in 4 of 20, so the stretch row bit_stability stays missed (see the datasheet). fl_sa is 549 um2 with
+53 fF of extracted wiring and passes the kit's DRC and LVS. fl_sa has no TopMetal2, so the TopMetal2 spacing rule
+has nothing to measure there. The four planted faults were all caught. The clean-clone run took 24 min 56 s of
+wall time and 161 min of CPU time on 8 cores, over the 150 min that the plan allows (Sign-off run times).
+
+The datasheet (doc/datasheet.rst) gives every row with its conditions, the model, the sequencer's interface and
+the main curves.
 
 ## Use
 
@@ -124,8 +161,12 @@ Two commands set up and run everything from a clone:
 
 | Command | What it does |
 |---|---|
-| `make die` | reads the identity bits of one sample die (mismatch seed 7, row 0) through fl_top on the schematics at the typical corner and prints them, in about 70 s (`SEED=`, `ROWS=0,1` choose others) |
+| `make die` | reads all 128 identity bits of one sample die (mismatch seed 7) through fl_top on the schematics at the typical corner, with TRIM at the die's own median flip code found by the model from D and O measured on the same netlist and seed, and prints the identity in hex, the share of ones and each bit's margin, in 26 min of wall time and 46 CPU-min with 3 workers, most of it the 128 operating points of the one measuring session (`SEED=`, `JOBS=` and `ROWS=` choose others) |
 | `make test` | draws fl_sa, runs the unit tests, then `signoff run` whole on signoff/sa.toml and signoff/ferlatch.toml, the read path last |
+
+Seed 7 reads the identity 471243e99cddeae122ab1cbc9d841faf (bit row x 8 + col of weight 2^bit), 0.516 of
+the bits ones, at trim code -1 from O of +1.15 mV and a step of 0.672 mV, and every bit read agrees with the
+model's sign(D + O + T s). Two runs of the die read, on commit 18534ca and on an earlier version, read the same bits.
 
 `.ci/run` installs what the project uses and runs `make test`. Python packages come from
 requirements.txt into build/venv.
@@ -136,6 +177,8 @@ Longer runs stay outside CI, and their results are recorded in the documents nam
 |---|---|---|
 | `make crossings` | each block's shortest bench at the crossings of the ranges | Corner crossings |
 | `make longruns` | saoffset and trim with 300 samples, cellpair with 300 and the ladder with 30 (also one at a time: `make saoffset300` and so on) | Long statistical runs |
+| `make stability20` | the stability bench over 20 dies | the datasheet |
+| `make plots` | the datasheet's plots from the last sign-off run and the 20 dies | the datasheet |
 | `make picture` | the layout picture from the GDS | this page |
 
 The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`,
@@ -160,9 +203,12 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 |---|---|
 | circuits | one SPICE subcircuit per block, and the generator of fl_array |
 | benches | ngspice decks and command benches, with their generators and post scripts |
-| tools | sizing sweep, ngspice helpers, searches and the die read |
+| tools | sizing sweep, ngspice helpers, searches, the die read, the flow script and the datasheet's plots |
+| model | the Python model of flip points, trim, noise and stability |
+| logic | fl_seq, the margin-sweep sequencer |
+| flow | the OpenROAD flow settings and constraints of fl_seq |
 | layout | the gdstk script that draws fl_sa, and the script of its picture |
 | tables | gm/ID, switch and delay tables of the sg13_lv devices, written by tools/gmid.py |
 | signoff | the sign-off configurations of the read path and of the drawn sense amplifier, the locked limits and the pending list |
-| doc | design review, design failures, sign-off run times, corner crossings, long statistical runs, the layout picture |
+| doc | datasheet, design review, design failures, sign-off run times, corner crossings, long statistical runs, the layout picture and plots |
 | tests | unit tests, planted faults and test cases |
