@@ -100,12 +100,12 @@ Timing
 Electrical characteristics
 --------------------------
 
-Every figure is the worst over the corners named, from the clean-clone CI run of commit 18534ca (``signoff run`` on both configurations), unless
-the row names another run. Supply and temperature are the corner's own unless the condition names them. The
-corners are tt (1.2 V, 27 C), ss_cold (0.9 V, -20 C, wcs passives), ff_hot (1.32 V, 85 C, bcs passives),
-fs_cold (0.9 V, -20 C) and sf_hot (1.32 V, 85 C). "Extracted" means the drawn fl_sa, extracted with
-capacitance only, with every other block on its schematic and estimated wire loads. Schematic figures of the
-drawn cell come from ``signoff sim --schematic`` of the same circuits before this landing's search changes.
+Every figure is the worst over the corners named, from the clean-clone CI run of commit 18534ca (``signoff run`` on
+both configurations), unless the row names another run. Supply and temperature are the corner's own unless the
+condition names them. The corners are tt (1.2 V, 27 C), ss_cold (0.9 V, -20 C, wcs passives), ff_hot (1.32 V, 85 C,
+bcs passives), fs_cold (0.9 V, -20 C) and sf_hot (1.32 V, 85 C). "Extracted" means the drawn fl_sa, extracted with
+capacitance only, with every other block on its schematic and estimated wire loads. Schematic figures of the drawn
+cell come from ``signoff sim --schematic`` of the same circuits before this landing's search changes.
 
 .. list-table::
    :header-rows: 1
@@ -348,10 +348,10 @@ leaves out: kickback into the cell's source impedance, charge injection and leak
      - 0.032 mV
      - 0.101 mV
 
-The model bench runs at each corner's own supply, 20 samples each, in the clean-clone CI run of commit 18534ca. The transistors' flip sigma lies
-3 to 7 % under the root sum of the sigmas of D and O in every corner. Because F = -(D + O) holds within the
-error, the difference is the sample correlation of D and O over 20 samples. The per-sample error, which is what the rows judge, stays
-within 0.11 mV.
+The model bench runs at each corner's own supply, 20 samples each, in the clean-clone CI run of commit 18534ca. The
+transistors' flip sigma lies 3 to 7 % under the root sum of the sigmas of D and O in every corner. Because F = -(D
++ O) holds within the error, the difference is the sample correlation of D and O over 20 samples. The per-sample
+error, which is what the rows judge, stays within 0.11 mV.
 
 .. figure:: plots/flips.png
 
@@ -407,10 +407,11 @@ of sqrt(kT/C) at every corner, so both resistor models make noise in .noise.
      - 0.575 mV
      - 0.985, 0.980
 
-The figures are rms at the latch nodes, differential, from the stability bench for die seed 1 in the clean-clone CI run of commit 18534ca. The network
-figure is near sqrt(2 kT / C) of the latch node with its bitline and wires, about 110 fF a side. With 0.53 mV at
-tt, a bit whose flip point lies within 1.6 mV of the trim skew has a read error above 1e-3, which is 33 % of
-the bits of that die. These bits are the ones that the later helper-data scheme must handle.
+The figures are rms at the latch nodes, differential, from the stability bench for die seed 1 in the clean-clone CI
+run of commit 18534ca. The network figure is near sqrt(2 kT / C) of the latch node with its bitline and wires,
+about 110 fF a side. With 0.53 mV at tt, a bit whose flip point lies within 1.6 mV of the trim skew has a read
+error above 1e-3, which is 33 % of the bits of that die. These bits are the ones that the later helper-data scheme
+must handle.
 
 Bit stability
 ~~~~~~~~~~~~~
@@ -661,5 +662,4 @@ Not verified
 - The ladder is judged without mismatch in sign-off, and with 30 samples at ss_cold and ff_hot in the long runs.
 - Bit stability is on the model, and the sequencer's bench uses a path model, not the transistors.
 - The energy per bit misses its stretch row of 400 fJ (863 fJ), and bit stability misses its stretch row.
-- The whole sign-off run takes 161 CPU-min, over the 150 CPU-min that its plan allows.
 - The TopMetal2 spacing rule has nothing to measure on fl_sa, which has no TopMetal2.

@@ -170,8 +170,8 @@ Review of the remaining plan
        itself, from the corner table of the locked limits, and prints abs(O) and the unstable share beside
        the kept share. O also moves between corners by up to 2 mV on one die, which the finding did not
        count, and the kept share follows abs(O) only loosely.
-     - stability bench (0.898 for die seed 1), ``make stability20`` (median 0.836, 4 of 20 dies at 0.9 or more), recorded in the
-       datasheet; pending as ``stability_stretch``
+     - stability bench (0.898 for die seed 1), ``make stability20`` (median 0.836, 4 of 20 dies at 0.9 or
+       more), recorded in the datasheet; pending as ``stability_stretch``
 
 Settling against leakage
 ------------------------

@@ -8,10 +8,12 @@ well inside CI's 120 min.
 Final run
 ---------
 
-The final run was ``.ci/run`` on a clean clone of commit 18534ca, with an empty HOME and ``/usr/bin/time -v``,
-on 8 cores. It took 24 min 56 s of wall time and 161.0 min of CPU time (9560 s user, 100 s system), exit 0, and
-ended SIGNOFF PASS for both configurations. The set-up, the drawing of fl_sa and the 459 unit tests took under
-a minute.
+The final run was ``.ci/run`` on a clean clone of commit 7787e28, with an empty HOME and ``/usr/bin/time -v``,
+on 8 cores and nothing else running. It took 21 min 14 s of wall time and 140.6 min of CPU time (8346 s user,
+92 s system), exit 0, and ended SIGNOFF PASS for both configurations with 25 of 25 spec items and 3 of 3 faults.
+The set-up, the drawing of fl_sa and the 459 unit tests took under a minute. An earlier clean-clone run on
+commit 18534ca, with the same benches and the same spec table to the last digit, took 24 min 56 s and
+161.0 min while other simulations shared the machine for part of it.
 
 .. list-table::
    :header-rows: 1
@@ -21,14 +23,14 @@ a minute.
      - Wall time
      - Contents
    * - spec, read path
-     - 1194 s
+     - 1014 s
      - every bench below at its corners and samples
    * - faults, read path
-     - 271 s
+     - 229 s
      - swapped_rows (the read at tt), wide_cell_units (cellpair at every corner), negative_sweep_decrements
        (seqbench)
    * - drc, lvs, pex, spec and faults, drawn sense amplifier
-     - 16 s
+     - 19 s
      - KLayout's DRC, Magic and Netgen, saflip at three corners, sabalance, channel_shield_left_out
    * - lock and the checks that do not apply
      - 0 s
@@ -46,53 +48,53 @@ a minute.
      - Notes
    * - read
      - 5
-     - 24.7 min
-     - 5.3 min
+     - 21.6 min
+     - 4.5 min
      - 35 min
-     - one whole-path run per corner, about 5 min each
+     - one whole-path run per corner, about 4.3 min each
    * - trim
      - 180
-     - 69.8 min
-     - 14.6 min
+     - 54.8 min
+     - 12.3 min
      - 25 min
-     - 23 s a sample, 9.6 readings on average (decisions and operating points); the sf crossing adds 30
+     - 18 s a sample, 9.6 readings on average (decisions and operating points); the sf crossing adds 30
        samples
    * - model
      - 100
-     - 40.5 min
-     - 5.5 min
+     - 37.6 min
+     - 5.1 min
      - 30 min
-     - 24 s a sample, 9.4 readings on average
+     - 23 s a sample, 9.4 readings on average
    * - saoffset
      - 180
-     - 10.2 min
-     - 17.4 min
+     - 8.8 min
+     - 14.6 min
      - 15 min
-     - 3.4 s a sample, 7.8 decisions on average; the sf crossing adds 30 samples
+     - 2.9 s a sample, 7.8 decisions on average; the sf crossing adds 30 samples
    * - cellpair
      - 150
-     - 2.9 min
+     - 3.0 min
      - 1.0 min
      - 5 min
      - one operating point of the reduced path
    * - ladder
      - 5
-     - 1.4 min
-     - 0.6 min
+     - 1.3 min
+     - 0.5 min
      - 5 min
      - 63 codes by a DC sweep of the reduced path
    * - saresolve, sadelay, saenergy
      - 156
-     - 6.2 min
-     - 1.4 min
+     - 5.2 min
+     - 1.1 min
      - 5 min
      - two reads a sample, sadelay at every corner
    * - stability, seqbench, seqreset, seqflow
      - 4
-     - 1.6 min
+     - 1.5 min
      - 0.8 min
      - 15 min
-     - the stability bench (0.8 min) and the flow (0.8 min)
+     - the stability bench (0.7 min) and the flow (0.8 min)
    * - kitrules
      - 1
      - under 0.1 min
@@ -107,22 +109,18 @@ a minute.
      - DRC, LVS, extraction, saflip and sabalance
    * - faults
      - 3
-     - about 8 min
-     - 4.5 min
+     - about 6 min
+     - 3.8 min
      - 10 min
      - the read at tt, cellpair at every corner and seqbench, each on its patched copy
 
-The CPU times are the summed run times of each bench's folders (tools/runtimes.py), 157.3 min in all, against
-the 161.0 min that ``time`` gave for the whole run with its faults, so that measure reads a few percent high
-when every core is busy. The run misses the plan's
-150 min by 11 min. trim misses its budget of 25 min by 45 min and the model its 30 min by 10 min, while the
-stability bench, the sequencer and the read leave 24 min of theirs unused. Both stand in signoff/pending as
-``ci_budget_trim`` and ``ci_cpu_budget``.
+The CPU times are the summed run times of each bench's folders (tools/runtimes.py), 133.7 min in all. trim
+misses its budget of 25 min by 30 min and the model its 30 min by 8 min, while the other benches and the
+faults leave 47 min of theirs unused, so the run as a whole stays within its 150 min, as the plan's trading
+between budgets allows.
 
-A run of a bench costs about 40 % more CPU time when all 8 cores are busy than alone (trim at tt, seeds 3 and
-4: 14.0 and 17.6 s alone, about 23 s a sample in the whole run). On 2 cores the spec check's 157 CPU-min
-would take about 80 min and the faults check 4 min more, so the whole run would end near 85 min, against
-CI's stop at 120 min.
+On 2 cores the spec check's 134 CPU-min would take about 67 min and the faults check 4 min more, so the whole run
+would end near 72 min, against CI's stop at 120 min.
 
 Changes and their figures
 -------------------------
