@@ -15,7 +15,6 @@ import ngspice  # noqa: E402
 import search  # noqa: E402
 import trim  # noqa: E402
 from model import equations  # noqa: E402
-from saoffset import FALLBACK, OPTIONS  # noqa: E402
 from session import Session  # noqa: E402
 
 OFFSET_STEP_MV = 4.0
@@ -33,7 +32,7 @@ LEGS = ["* offset legs, off except while the offset is searched",
 def deck(header, netlist):
     lines = ["* model agreement", f".include {header}", f".include {netlist}", "",
              "* KLU finds the operating point of the idle cells' floating dividers, where SPARSE can fail",
-             ".option klu", OPTIONS,
+             ".option klu", decision.OPTIONS,
              ".param prev=1 vt={vdd} " + " ".join(f"b{bit}=0" for bit in range(6)),
              "vdd vdd 0 {vdd}", "vsa vdda 0 {vdd}", "vtop vtop 0 {vt}", ""]
     lines.append("* trim pins through their source resistance")
@@ -86,7 +85,7 @@ class Agreement(trim.ReducedPath):
                   f"alter @vb[dc] = {self.common - command / 2000:.9g}"]
         self.session.command("\n".join(lines))
         self.count += 1
-        reading = decision.read(self.session, self.count, gen_sa.DECIDE_NS, trim.MAX_STEP_NS, fallback=FALLBACK)
+        reading = decision.read(self.session, self.count, gen_sa.DECIDE_NS, trim.MAX_STEP_NS, fallback=decision.FALLBACK)
         self.retries += reading.retried
         self.legs.append((command, reading.input_mv))
         return search.Point(reading.input_mv, reading.high, reading.soft_mv)

@@ -17,20 +17,11 @@ from session import Session  # noqa: E402
 STEP_MV = 4.0
 WIDEST_MV = 48.0
 MAX_STEP_NS = 1.0
-# trapezoidal steps at the tight tolerance moved flip points by under 0.02 mV from gear at the same
-# tolerance in the fixture, and run faster on the reduced path. trtol 15 and fewer, larger gmin steps at the
-# operating points (the first Newton attempt there never converges) cut the trim bench's time by a fifth,
-# with the same trim figures on the same seeds.
-OPTIONS = ".options reltol=1e-4 method=trap trtol=15 noopiter gminfactor=100"
-
-# a decision whose time step collapses with trapezoidal steps, as in 3 of 300 trim samples at ss_cold just as
-# the latch resolved, is read again with gear steps
-FALLBACK = ("method=gear", "method=trap")
 
 
 def deck(header, netlist):
     # without KLU the operating point needed source stepping in every sample at ss_cold, and failed in 3 of 300
-    lines = ["* saoffset", f".include {header}", f".include {netlist}", OPTIONS, ".option klu", ".param prev=1"]
+    lines = ["* saoffset", f".include {header}", f".include {netlist}", decision.OPTIONS, ".option klu", ".param prev=1"]
     lines += gen_sa.fixture(["va va_s 0 {vdd/4}", "vb vb_s 0 {vdd/4}"], sample_first=True)
     lines.append(latch.initial("xsa", "prev", latch=False))
     return "\n".join(lines + [".end"]) + "\n"
@@ -64,7 +55,7 @@ class Amplifier:
                   f"alter @vb[dc] = {self.supply / 4 - mv / 2000:.9g}"]
         self.session.command("\n".join(lines))
         self.count += 1
-        reading = decision.read(self.session, self.count, gen_sa.DECIDE_NS, MAX_STEP_NS, fallback=FALLBACK)
+        reading = decision.read(self.session, self.count, gen_sa.DECIDE_NS, MAX_STEP_NS, fallback=decision.FALLBACK)
         self.retries += reading.retried
         return search.Point(mv, reading.high, reading.soft_mv)
 

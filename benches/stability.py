@@ -19,6 +19,7 @@ import gen_sa  # noqa: E402
 import ngspice  # noqa: E402
 import saoffset  # noqa: E402
 import search  # noqa: E402
+import trim  # noqa: E402
 from model import equations, noise  # noqa: E402
 from session import Session  # noqa: E402
 
@@ -87,20 +88,15 @@ class Ladder:
         self.session = session
         self.count = 0
         self.skews = {}
+        out = session.command("op\nlet supply = v(vdd)\nprint supply")
+        self.supply = decision.figure(session.figures(out), "supply")
         self.zero = self.difference(0)
 
     def difference(self, code):
-        bits = [(abs(code) >> bit) & 1 for bit in range(5)] + [int(code < 0)]
         self.count += 1
-        lines = [f"alter @vt{bit}[dc] = {level * self.supply():.6g}" for bit, level in enumerate(bits)]
+        lines = [f"alter @vt{bit}[dc] = {level * self.supply:.6g}" for bit, level in enumerate(trim.code_bits(code))]
         lines += ["op", f"let diff_{self.count} = 1000 * (v(ina) - v(inb))", f"print diff_{self.count}"]
         return decision.figure(self.session.figures(self.session.command("\n".join(lines))), f"diff_{self.count}")
-
-    def supply(self):
-        if not hasattr(self, "_supply"):
-            out = self.session.command("op\nlet supply = v(vdd)\nprint supply")
-            self._supply = decision.figure(self.session.figures(out), "supply")
-        return self._supply
 
     def skew(self, code):
         if code not in self.skews:

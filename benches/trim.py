@@ -14,7 +14,6 @@ import gen_sa  # noqa: E402
 import latch  # noqa: E402
 import ngspice  # noqa: E402
 import search  # noqa: E402
-from saoffset import FALLBACK, OPTIONS  # noqa: E402
 from session import Session  # noqa: E402
 
 CODES = 31
@@ -47,7 +46,7 @@ def code_bits(code):
 def deck(header, netlist):
     lines = ["* trim", f".include {header}", f".include {netlist}", STANDIN, "",
              "* KLU finds the operating point of the idle cells' floating dividers, where SPARSE can fail",
-             ".option klu", OPTIONS,
+             ".option klu", decision.OPTIONS,
              ".param prev=1 vt={vdd} " + " ".join(f"b{bit}=0" for bit in range(6)),
              "vdd vdd 0 {vdd}", "vsa vdda 0 {vdd}", "vtop vtop 0 {vt}", ""]
 
@@ -104,7 +103,7 @@ class ReducedPath:
     def read(self, previous, code, vtop):
         self.set(code, vtop, previous)
         self.count += 1
-        reading = decision.read(self.session, self.count, gen_sa.DECIDE_NS, MAX_STEP_NS, fallback=FALLBACK)
+        reading = decision.read(self.session, self.count, gen_sa.DECIDE_NS, MAX_STEP_NS, fallback=decision.FALLBACK)
         self.retries += reading.retried
         self.differences[(code, round(vtop, 9))] = reading.input_mv
         self.points.setdefault(code, []).append((vtop, reading.input_mv))

@@ -177,7 +177,7 @@ def test_step_from_codes_plus_and_minus_8():
 
 def fl_top_reading(session):
     return decision.read(session, 5, read_die.DECIDE_NS, read_die.MAX_STEP_NS, instance=read_die.SA,
-                         fallback=read_die.FALLBACK, se=read_die.SE, inputs=read_die.INPUTS)
+                         fallback=decision.FALLBACK, se=read_die.SE, inputs=read_die.INPUTS)
 
 
 def test_transient_reads_the_decision_its_split_and_input():

@@ -4,6 +4,16 @@ from typing import NamedTuple
 
 import ngspice
 
+# trapezoidal steps at the tight tolerance moved flip points by under 0.02 mV from gear at the same
+# tolerance in the fixture, and run faster on the reduced path. trtol 15 and fewer, larger gmin steps at the
+# operating points (the first Newton attempt there never converges) cut the trim bench's time by a fifth,
+# with the same trim figures on the same seeds.
+OPTIONS = ".options reltol=1e-4 method=trap trtol=15 noopiter gminfactor=100"
+
+# a decision whose time step collapses with trapezoidal steps, as in 3 of 300 trim samples at ss_cold just as
+# the latch resolved, is read again with gear
+FALLBACK = ("method=gear", "method=trap")
+
 # the latch split is read at these times after se crosses half the supply. A later split crosses zero
 # closer to the flip, because at 0.5 ns the nmos pair has not yet acted and the zero can lie 3 mV away, but
 # at fast corners it saturates within a millivolt, so a search uses the latest one that has not.

@@ -5,10 +5,10 @@ python3 tools/read_die.py [--seed N] [--rows all|0,1] [--jobs 3] [--folder build
 """
 
 import argparse
+import math
 import os
 import resource
 import sys
-import threading
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -20,7 +20,7 @@ import decision  # noqa: E402
 import latch  # noqa: E402
 import ngspice  # noqa: E402
 import search  # noqa: E402
-from model import equations  # noqa: E402
+from model import equations, noise  # noqa: E402
 from session import Session  # noqa: E402
 
 ROWS = 16
@@ -38,10 +38,8 @@ SA = "xtop.xsa"
 INPUTS = ("xtop.ina", "xtop.inb")
 SE = "xtop.se"
 
-# trapezoidal steps at reltol=1e-4, as in the offset and trim benches; a decision whose step collapses is
-# read again with gear
+# trapezoidal steps at reltol=1e-4; a decision whose step collapses is read again with gear
 OPTIONS = ".options klu reltol=1e-4 method=trap"
-FALLBACK = ("method=gear", "method=trap")
 
 STEP_CODE = 8
 OFFSET_STEP_MV = 4.0
@@ -51,9 +49,10 @@ CALIBRATION_MV = 10.0
 # two sessions of one netlist and seed give the same operating point to the printed digits
 DRAW_MV = 1e-4
 
-# sampled noise estimate: kT/C of the two 41 fF sampling capacitors is 0.45 mV differential at 27 C, and the
-# budget allows 0.5 mV with the latch's share; no .noise run stands behind it
-NOISE_MV = 0.5
+# sampled noise, an estimate with no .noise run behind it: kT/C of both 41 fF sampling capacitors and the
+# latch's own share, which errs high because the bitlines add to the sampled capacitance
+SAMPLING_FF = 41.0
+NOISE_MV = noise.total(math.sqrt(2) * noise.sampled(27, SAMPLING_FF), noise.latch(27, SAMPLING_FF))
 
 
 def pin_levels(row, col, code):
@@ -142,8 +141,8 @@ class Die:
 
     def decide(self):
         self.count += 1
-        reading = decision.read(self.session, self.count, DECIDE_NS, MAX_STEP_NS, instance=SA, fallback=FALLBACK,
-                                se=SE, inputs=INPUTS)
+        reading = decision.read(self.session, self.count, DECIDE_NS, MAX_STEP_NS, instance=SA,
+                                fallback=decision.FALLBACK, se=SE, inputs=INPUTS)
         self.retries += reading.retried
         return reading
 
@@ -242,24 +241,9 @@ def parse_rows(text):
     return rows
 
 
-class Watchdog:
-    """Kills a session's ngspice when it runs past its time, so that the waiting read fails instead of
-    hanging, because Session itself waits without a limit."""
-
-    def __init__(self, session, seconds):
-        self.timer = threading.Timer(seconds, session.process.kill)
-
-    def __enter__(self):
-        self.timer.start()
-        return self
-
-    def __exit__(self, *exc):
-        self.timer.cancel()
-
-
 def measure(text, folder, timeout):
     """D of every pair, s and O from one session of the die's netlist."""
-    with Session(text, folder, name="die") as session, Watchdog(session, timeout):
+    with Session(text, folder, name="die", timeout=timeout) as session:
         die = Die(session)
         differences = [die.difference(row, col) for row in range(ROWS) for col in range(COLUMNS)]
         step = die.step()
@@ -279,7 +263,7 @@ def read_rows(text, folder, rows, code, references, timeout):
     """{row: bits} at the trim code, after checking that this session drew the same die: pair (row, 0) must
     give the difference that the measuring session found."""
     found = {}
-    with Session(text, folder, name="die") as session, Watchdog(session, timeout):
+    with Session(text, folder, name="die", timeout=timeout) as session:
         die = Die(session)
         for row in rows:
             again = die.difference(row, 0)
@@ -296,7 +280,7 @@ def report(seed, rows, values, model, measured, code, noise_mv):
     lines = [f"die seed {seed}, tt, {supply:g} V, 27 C",
              f"offset O {offset:+.3f} mV, step s {step:.4f} mV per code (vdd/1800 is {1000 * supply / 1800:.4f}), "
              f"trim code T {code:+d} (median flip code), T s {code * step:+.3f} mV",
-             f"noise {noise_mv:g} mV rms, an estimate (kT/C of the sampling capacitors with the latch's share)", ""]
+             f"noise {noise_mv:.3f} mV rms, an estimate (kT/C of the sampling capacitors with the latch's share)", ""]
     lines.append(" row  col  bit     D mV     F mV  F-Ts mV   read error  read  model")
     for row in rows:
         for col in range(COLUMNS):

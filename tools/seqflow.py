@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run fl_seq through the kit's OpenROAD flow and prints its worst slack and route violations."""
+"""Run fl_seq through the kit's OpenROAD flow and print its worst slack and route violations."""
 
 import argparse
 import json
@@ -17,7 +17,8 @@ INPUTS = ["config.mk", "fl_seq.sdc", "post_cts.tcl", "tracks.tcl", "fastroute.tc
 THREADS = "2"
 PLATFORM = "ihp-sg13g2"
 
-# the kit's extraction rules are nominal, so capacitance is scaled as signoff does for each corner
+# the kit's extraction rules are nominal, so wiring capacitance is taken 12 % high at the slow corner and
+# 12 % low at the fast one
 CORNERS = {
     "slow": ("sg13g2_stdcell_slow_1p08V_125C.lib", 1.12),
     "fast": ("sg13g2_stdcell_fast_1p32V_m40C.lib", 0.88),

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import ngspice
@@ -26,18 +27,24 @@ class Session:
         self.command(f"source {name}.sp")
 
     def command(self, text):
-        """Send lines, wait for them to finish, and return what ngspice printed. Any error raises."""
+        """Send lines, wait for them to finish, and return what ngspice printed. Any error raises, and so does
+        a command that runs past the session's timeout, whose ngspice is then killed."""
         self.process.stdin.write(text.rstrip("\n") + f"\necho {MARK}\n")
         self.process.stdin.flush()
         lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise ngspice.SimulationError(f"ngspice stopped in {self.folder}: {lines[-3:]}")
-            self.log.write(line)
-            if line.strip() == MARK:
-                break
-            lines.append(line)
+        watchdog = threading.Timer(self.timeout, self.process.kill)
+        watchdog.start()
+        try:
+            while True:
+                line = self.process.stdout.readline()
+                if not line:
+                    raise ngspice.SimulationError(f"ngspice stopped in {self.folder}: {lines[-3:]}")
+                self.log.write(line)
+                if line.strip() == MARK:
+                    break
+                lines.append(line)
+        finally:
+            watchdog.cancel()
         self.log.flush()
         output = "".join(lines)
         bad = [line for line in lines if ERROR.search(line) and not line.lstrip().startswith("ngspice")]
