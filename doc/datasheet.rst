@@ -7,6 +7,9 @@ a 16 x 8 array of cell pairs. A column mux passes the addressed pair to one volt
 6-bit rppd ladder skews one side of the pair. In use the ladder holds the die's median flip code, which cancels
 the amplifier's offset. In test a sequencer sweeps it to find each bit's flip point.
 
+The plots in this document are drawn by tools/plots.py (``make plots``) from the folders of the sign-off run
+named beside each figure and from the 20-die table of ``make stability20``.
+
 Block diagram
 -------------
 
@@ -69,7 +72,7 @@ A side's input by about vdd/1800 per code at the bitlines.
 
 .. figure:: plots/waveform.png
 
-   Two reads of the read bench at tt, 1.2 V and 27 C.
+   Two reads of the read bench at tt, 1.2 V and 27 C, clean-clone CI run of commit 18534ca.
 
 Timing
 ~~~~~~
@@ -250,11 +253,12 @@ applies. The sequencer's rows are under Test mode.
 
 .. figure:: plots/ladder.png
 
-   The ladder's 62 steps over the 63 codes at each corner, as a share of vdd/1800.
+   The ladder's 62 steps over the 63 codes at each corner, as a share of vdd/1800, clean-clone CI run of
+   commit 18534ca.
 
 .. figure:: plots/se_to_valid.png
 
-   SE to valid Q at each corner, extracted fl_sa.
+   SE to valid Q at each corner, extracted fl_sa, clean-clone CI run of commit 18534ca.
 
 Model
 -----
@@ -355,12 +359,13 @@ error, which is what the rows judge, stays within 0.11 mV.
 
 .. figure:: plots/flips.png
 
-   Transistor flip points at each corner, with the model's curve N(mean of F, root sum of the sigmas of D and O).
+   Transistor flip points at each corner, with the model's curve N(mean of F, root sum of the sigmas of D and O),
+   clean-clone CI run of commit 18534ca.
 
 .. figure:: plots/offset.png
 
    Untrimmed offset from the offset bench at 0.9 V (its figure is -O), with the model's curve from O of the
-   agreement bench at the corner's own supply.
+   agreement bench at the corner's own supply, clean-clone CI run of commit 18534ca.
 
 Noise
 ~~~~~
@@ -539,7 +544,8 @@ the mismatch draw does not move it at the printed precision.
 
 .. figure:: plots/stability.png
 
-   Share of bits kept across the five corners against abs(O) at tt, 20 dies.
+   Share of bits kept across the five corners against abs(O) at tt, 20 dies of ``make stability20`` on commit
+   18534ca.
 
 Test mode and sequencer
 -----------------------

@@ -131,21 +131,24 @@ at tt, ss_cold and ff_hot, with inputs of +1 and -1 mV and no mismatch.
      - Each reading keeps the split at 0.5, 1, 2 and 3 ns after SE, and a search aims with the latest one
        that is under 100 mV in both readings it uses. The decisions alone bound the result.
    * - agreement bench
-     - Every sample at tt printed a flip error of exactly 0.0000 mV.
+     - Every sample at tt printed a flip error of exactly 0.0000 mV (the bench run alone at seeds 3 to 5, with
+       ``signoff sim``'s netlist and a header of the same corner).
      - The path search started at the model's flip point with readings 0.09 mV apart, so its bracket fell on
        the amplifier search's bracket whenever the error was under 0.05 mV, and both printed the middles.
      - Each flip point is read at the latch split's zero inside its last bracket, which gave errors of 0.001
        to 0.06 mV on the same samples.
    * - agreement bench
-     - 4 of 20 samples at ff_hot stopped with no closing bracket after 30 readings.
+     - 4 of 20 samples at ff_hot stopped with no closing bracket after 30 readings (whole sign-off run of
+       commit 98bc6a7 on this machine).
      - The latch split at 0.5 ns after SE had saturated for 2 mV inputs at ff_hot, so the walk stepped blindly,
        and each reading at the split's zero landed just short of the flip, closing in on it from below.
      - The split is also kept at 0.25 ns after SE, a walk moves at most half the first step and then twice
        the last, and a reading at the zero that leaves more than half the bracket is followed by a step. The
-       same samples then closed in 8 to 10 readings.
+       same seeds, run alone, then closed in 8 to 10 readings, and the whole run of commit 7787e28 had no such
+       stop.
    * - stability bench
      - The sampled-noise deck stopped at ss_cold with the extracted fl_sa (timestep too small at the
-       operating point).
+       operating point), in the first ``make stability20``.
      - .noise runs without KLU, and without it the operating point of the extracted netlist failed with the
        default steps (a plain Newton attempt, then gmin stepping).
      - The deck skips the plain Newton attempt (noopiter), after which gmin stepping converges at every corner.

@@ -8,12 +8,40 @@ well inside CI's 120 min.
 Final run
 ---------
 
-The final run was ``.ci/run`` on a clean clone of commit 7787e28, with an empty HOME and ``/usr/bin/time -v``,
-on 8 cores and nothing else running. It took 21 min 14 s of wall time and 140.6 min of CPU time (8346 s user,
-92 s system), exit 0, and ended SIGNOFF PASS for both configurations with 25 of 25 spec items and 3 of 3 faults.
-The set-up, the drawing of fl_sa and the 459 unit tests took under a minute. An earlier clean-clone run on
-commit 18534ca, with the same benches and the same spec table to the last digit, took 24 min 56 s and
-161.0 min while other simulations shared the machine for part of it.
+The final run was ``.ci/run`` on a fresh clone of commit a5f2db4 in a new temporary folder, with an empty HOME
+and ``/usr/bin/time -v``, on 8 cores and nothing else running. It took 28 min 5 s of wall time and 167.2 min of
+CPU time (9915 s user, 118 s system), exit 0, and ended SIGNOFF PASS for both configurations with 25 of 25
+spec items and 3 of 3 faults. The lock check had nothing to compare there, because no copy of the shared
+folder stood beside the clone. That run misses the 150 min.
+
+The same benches, with the same spec table to the last digit, took different CPU times in three clean-clone
+runs on this machine:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Commit
+     - Wall time
+     - CPU time
+     - Conditions
+   * - 18534ca
+     - 24 min 56 s
+     - 161.0 min
+     - other simulations shared the machine for part of the run
+   * - 7787e28
+     - 21 min 14 s
+     - 140.6 min
+     - nothing else running
+   * - a5f2db4
+     - 28 min 5 s
+     - 167.2 min
+     - nothing else running
+
+Between 7787e28 and a5f2db4 every bench took about 20 to 30 % more CPU time, deck benches that no change
+touched as well (cellpair 3.0 and 4.0 min, read 21.6 and 27.3 min), so the spread is the machine's and not the
+code's. With the worst of these the run misses its 150 min, and the CPU budget stands in signoff/pending as
+``ci_cpu_budget``. The tables below come from the run of commit 7787e28.
 
 .. list-table::
    :header-rows: 1
@@ -114,13 +142,14 @@ commit 18534ca, with the same benches and the same spec table to the last digit,
      - 10 min
      - the read at tt, cellpair at every corner and seqbench, each on its patched copy
 
-The CPU times are the summed run times of each bench's folders (tools/runtimes.py), 133.7 min in all. trim
+The CPU times are the summed run times of each bench's folders (tools/runtimes.py), 133.7 min in all (173.1 min
+in the run of commit a5f2db4). trim
 misses its budget of 25 min by 30 min and the model its 30 min by 8 min, while the other benches and the
 faults leave 47 min of theirs unused, so the run as a whole stays within its 150 min, as the plan's trading
 between budgets allows.
 
-On 2 cores the spec check's 134 CPU-min would take about 67 min and the faults check 4 min more, so the whole run
-would end near 72 min, against CI's stop at 120 min.
+On 2 cores the spec check's 134 to 173 CPU-min would take about 67 to 87 min and the faults check 4 to 6 min
+more, so the whole run would end near 72 to 93 min, against CI's stop at 120 min.
 
 Changes and their figures
 -------------------------
