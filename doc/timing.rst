@@ -14,7 +14,7 @@ CPU time (9915 s user, 118 s system), exit 0, and ended SIGNOFF PASS for both co
 spec items and 3 of 3 faults. The lock check had nothing to compare there, because no copy of the shared
 folder stood beside the clone. That run misses the 150 min.
 
-The same benches, with the same spec table to the last digit, took different CPU times in three clean-clone
+The same benches, with the same spec table to the last digit, took different CPU times in four clean-clone
 runs on this machine:
 
 .. list-table::
@@ -37,10 +37,14 @@ runs on this machine:
      - 28 min 5 s
      - 167.2 min
      - nothing else running
+   * - a5f2db4, again
+     - 28 min 22 s
+     - 173.2 min
+     - nothing else running, a second fresh clone
 
 Between 7787e28 and a5f2db4 every bench took about 20 to 30 % more CPU time, deck benches that no change
 touched as well (cellpair 3.0 and 4.0 min, read 21.6 and 27.3 min), so the spread is the machine's and not the
-code's. With the worst of these the run misses its 150 min, and the CPU budget stands in signoff/pending as
+code's. With the two latest of these the run misses its 150 min, and the CPU budget stands in signoff/pending as
 ``ci_cpu_budget``. The tables below come from the run of commit 7787e28.
 
 .. list-table::

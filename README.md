@@ -149,10 +149,10 @@ The model's flip points agree with the transistors' within 0.11 mV in every one 
 dies of `make stability20` the share of bits kept across the corners has a median of 0.836 and reaches
 0.9 in 4 of 20, so the stretch row bit_stability stays missed (see the datasheet). fl_sa is 549 um2 with
 53 fF of extracted wiring and passes the kit's DRC and LVS. fl_sa has no TopMetal2, so the TopMetal2 spacing rule
-has nothing to measure there. The four planted faults were all caught. Two later clean-clone runs, on commits 7787e28 and a5f2db4,
-gave the same spec table to the last digit in 21 min 14 s and 28 min 5 s of wall time and 140.6 and 167.2 min of
-CPU time on 8 cores. The slower one misses the 150 min that the plan allows, so the CPU budget stays pending
-(Sign-off run times).
+has nothing to measure there. The four planted faults were all caught. Later clean-clone runs on commits 7787e28 and a5f2db4 gave
+the same spec table to the last digit in 21 to 28 min of wall time and 140.6 to 173.2 min of CPU time on 8 cores.
+The two runs of a5f2db4 miss the 150 min that the plan allows, so the CPU budget stays pending (Sign-off run
+times).
 
 The datasheet (doc/datasheet.rst) gives every row with its conditions, the model, the sequencer's interface and
 the main curves.
