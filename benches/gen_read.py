@@ -92,6 +92,11 @@ def deck():
     out.append(f"meas tran supply_avg avg i(vdd) from={PERIOD_NS}n to={stop}n")
     out.append("let supply_current_ua = -1e6 * supply_avg")
     out.append("print supply_current_ua")
+    # the lowest latch node over every read after the first, from the solver's own points
+    out.append(f"meas tran la_low min v(xtop.xsa.la) from={PERIOD_NS}n to={stop}n")
+    out.append(f"meas tran lb_low min v(xtop.xsa.lb) from={PERIOD_NS}n to={stop}n")
+    out.append("let latch_low_v = (la_low + lb_low - abs(la_low - lb_low)) / 2")
+    out.append("print latch_low_v")
     out.append("set wr_singlescale")
     out.append("set wr_vecnames")
     out.append("linearize")

@@ -13,9 +13,10 @@ xcd rc vss cap_cmim w=5u l=5u
 xrcb rcb rc vdd vss sg13g2_inv_1
 xrcd rcd rcb vdd vss sg13g2_inv_1
 
-* discharge, from se low until the delayed clock rises, and whenever en is low
-xsel sel se vdd vss sg13g2_inv_1
-xdisn disn clki rcb sel vdd vss sg13g2_nand3_1
+* discharge, from the clock's rise until the delayed clock rises, and whenever en is low
+* dis rises before se has fallen and holds the low latch node, which the falling se would otherwise
+* pull below vss through the latch pmos gates
+xdisn disn clki rcb vdd vss sg13g2_nand2_1
 xdis dis disn en vdd vss sg13g2_nand2_2
 xdisb disb dis vdd vss sg13g2_inv_1
 
@@ -29,5 +30,10 @@ xsampd sampe samp vdd vss sg13g2_dlygate4sd3_1
 xsampe1 sampf sampe vdd vss sg13g2_inv_1
 xsampe2 sampd sampf vdd vss sg13g2_inv_1
 xsen sen clki sampd enb vdd vss sg13g2_nor3_1
-xse se sen vdd vss sg13g2_buf_8
+
+* se driver, the rise as strong as a buf_8 for regeneration
+* the weak, long pulldown stretches the fall to 1 to 2 ns, so that dis can hold the low latch node
+xseb seb sen vdd vss sg13g2_inv_4
+xseup se seb vdd vdd sg13_lv_pmos w=8.96u l=0.13u ng=8
+xsedown se seb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 .ends fl_phase

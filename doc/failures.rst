@@ -152,6 +152,18 @@ at tt, ss_cold and ff_hot, with inputs of +1 and -1 mV and no mismatch.
      - .noise runs without KLU, and without it the operating point of the extracted netlist failed with the
        default steps (a plain Newton attempt, then gmin stepping).
      - The deck skips the plain Newton attempt (noopiter), after which gmin stepping converges at every corner.
+   * - fl_phase
+     - At every CLK rise the low latch node fell to -0.44 V at tt, -0.48 V at ff_hot and sf_hot and -0.30 V
+       at ss_cold for about half a nanosecond (the energy fixture of benches/gen_sa.py with the extracted
+       fl_sa, four reads), which forward-biases the NMOS drain junctions on that node.
+     - SE fell in about 0.3 ns through the buf_8 driver while the low node floated, because DIS waited for SE
+       to be low. The node couples to SE through the gate of the conducting latch PMOS, about 40 fF against
+       its own 55 fF.
+     - DIS now rises with the clock, and SE is driven by an inverter with the buf_8's PMOS and a 0.5/0.5 um
+       pulldown, so it falls over 1 to 2 ns while DIS holds the node. The same fixture then gave -0.11 V at
+       tt, -0.13 V at ff_hot, -0.12 V at sf_hot and -0.07 V at ss_cold and fs_cold, 841 fJ per bit at tt (863 before)
+       and an SE to valid delay of 4.14 ns at ss_cold (4.15 before). DIS with the clock alone, on the old
+       driver, left -0.30 to -0.38 V.
    * - fl_sa layout
      - The extracted cell flipped at +0.3 to +0.4 mV where the schematic flips at 0.
      - The first NMOS rows shared la and lb drain strips between devices. The extraction gave a shared
