@@ -1,4 +1,4 @@
-"""Reset test of fl_seq in Icarus, with unknown levels on start and q."""
+"""Reset test of fl_seq in Icarus, with unknown levels on every input, from idle and from inside each pass."""
 
 import os
 from pathlib import Path
@@ -7,9 +7,10 @@ import icarus
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "benches/seqreset_tb.sv", ROOT / "logic/fl_seq.sv"]
-CHECKS = ["reset", "reset_clocked", "released", "sweep", "sweep_reset", "sweep_reset_clocked", "sweep_released"]
-OUTPUTS = {"en": 1, "row": 4, "col": 3, "trim": 6, "bit": 7, "value": 1, "unstable": 1, "flip": 6, "valid": 1,
-           "done": 1}
+CHECKS = ["reset", "reset_clocked", "released", "sweep", "sweep_reset", "sweep_reset_clocked", "sweep_released",
+          "balance", "balance_reset", "mask", "mask_reset", "identify", "identify_reset"]
+OUTPUTS = {"en": 1, "row": 4, "col": 3, "trim": 6, "bit": 7, "value": 1, "unstable": 1, "flip": 6, "dark": 1,
+           "range": 1, "valid": 1, "done": 1}
 RUN_SECONDS = 60
 
 

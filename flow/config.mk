@@ -7,10 +7,13 @@ export SEQFLOW_SDC = $(SDC_FILE)
 export SYNTH_HDL_FRONTEND = slang
 export ABC_CLOCK_PERIOD_IN_PS = 100000
 
-# a 110 um core, the smallest that the kit's power ring fits
-export DIE_AREA = 0 0 150 150
-export CORE_AREA = 20 20 130 130
-export PLACE_DENSITY = 0.35
+# mapped for area, because the 100 ns period leaves slack to spare and the helper-data passes tripled the logic
+export ABC_AREA = 1
+
+# a 150 um core holds the sequencer at about 60 % utilisation once timing repair has added its buffers
+export DIE_AREA = 0 0 190 190
+export CORE_AREA = 20 20 170 170
+export PLACE_DENSITY = 0.6
 
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib

@@ -77,3 +77,62 @@ def test_missing_rtl_exits_non_zero_without_figures(tmp_path):
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert "slack" not in done.stdout
+
+
+REPORT = (CASES / "seqflow_report.log").read_text()
+
+
+def test_size_from_the_cell_table():
+    cells, utilisation = seqflow.design_size(REPORT)
+    assert cells == 217
+    assert utilisation == pytest.approx(100 * 3732.22 / 11583.13, abs=0.01)
+
+
+def test_bigger_design_gives_its_own_size():
+    grown = REPORT.replace("Sequential cell                          42    2057.53",
+                           "Sequential cell                          84    4115.06")
+    grown = grown.replace("Fill cell                              2205    7850.91",
+                          "Fill cell                              2163    5793.38")
+    grown = grown.replace("Design area 3732 um^2 32% utilization.", "Design area 5790 um^2 50% utilization.")
+    cells, utilisation = seqflow.design_size(grown)
+    assert cells == 259
+    assert utilisation == pytest.approx(100 * 5789.75 / 11583.13, abs=0.01)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    REPORT.replace("Cell type report:", "Cell report:"),
+    REPORT + "\nCell type report:                       Count       Area\n",
+    REPORT.replace("  Total                                  2422   11583.13\n", ""),
+    REPORT.replace("  Fill cell                              2205    7850.91\n", ""),
+    REPORT.replace("Sequential cell                          42", "Sequential cell                          24"),
+    REPORT.replace("2057.53", "4057.53"),
+    REPORT.replace("Design area 3732 um^2 32% utilization.", ""),
+    REPORT.replace("Design area 3732 um^2 32%", "Design area 3732 um^2 64%"),
+    REPORT.replace("Design area 3732", "Design area 7464"),
+    REPORT.replace("  Inverter                                  9      48.99\n",
+                   "  Inverter                                  9      48.99\n" * 2),
+])
+def test_missing_or_garbled_size_fails(text):
+    with pytest.raises(seqflow.FlowError):
+        seqflow.design_size(text)
+
+
+def test_size_metrics():
+    metrics = {"finish__design__instance__count__stdcell": 217,
+               "finish__design__instance__utilization__stdcell": 0.3222}
+    assert seqflow.size_metrics(json.dumps(metrics)) == (217, pytest.approx(32.22))
+
+
+@pytest.mark.parametrize("metrics", [
+    {},
+    {"finish__design__instance__count__stdcell": 217},
+    {"finish__design__instance__utilization__stdcell": 0.32},
+    {"finish__design__instance__count__stdcell": "217", "finish__design__instance__utilization__stdcell": 0.32},
+    {"finish__design__instance__count__stdcell": 0, "finish__design__instance__utilization__stdcell": 0.32},
+    {"finish__design__instance__count__stdcell": 217, "finish__design__instance__utilization__stdcell": 32.2},
+    {"finish__design__instance__count__stdcell": 217, "finish__design__instance__utilization__stdcell": True},
+])
+def test_garbled_size_metrics_fail(metrics):
+    with pytest.raises(seqflow.FlowError):
+        seqflow.size_metrics(json.dumps(metrics))

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Run fl_seq through the kit's OpenROAD flow and print its worst slack and route violations."""
+"""Run fl_seq through the kit's OpenROAD flow and print its worst slack, route violations, cell count and core
+utilisation."""
 
 import argparse
 import json
@@ -25,6 +26,8 @@ CORNERS = {
 }
 RULES = "ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules"
 
+CELL_ROW = re.compile(r"^  (\S.*?)\s+(\d+)\s+(\d+\.?\d*)\s*$")
+DESIGN_AREA = re.compile(r"^Design area (\d+) um\^2 (\d+)% utilization\.\s*$", re.M)
 WORST = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.M)
 VIOLATIONS = re.compile(r"^\s*(?:\[INFO DRT-\d+\]\s*)?Number of violations = (\d+)\.?\s*$", re.M)
 
@@ -77,6 +80,55 @@ def route_metric(text):
     if not isinstance(count, int) or isinstance(count, bool) or count < 0:
         raise FlowError(f"the detailed-route metrics give '{count}' violations")
     return count
+
+
+def design_size(text):
+    """Placed cells (fill left out) and core utilisation in percent from the final report's cell table."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith("Cell type report:")]
+    if len(starts) != 1:
+        raise FlowError(f"the final report holds {len(starts)} cell tables, not one")
+    rows = {}
+    for line in lines[starts[0] + 1:]:
+        match = CELL_ROW.match(line)
+        if not match:
+            break
+        if match[1] in rows:
+            raise FlowError(f"the cell table lists {match[1]} twice")
+        rows[match[1]] = (int(match[2]), float(match[3]))
+    if "Total" not in rows or "Fill cell" not in rows:
+        raise FlowError("the cell table has no total or no fill row")
+    total_count, core_area = rows.pop("Total")
+    fill_count, fill_area = rows.pop("Fill cell")
+    cells = sum(count for count, _ in rows.values())
+    area = sum(area for _, area in rows.values())
+    if not rows or cells + fill_count != total_count or abs(area + fill_area - core_area) > 0.05 * len(rows) + 0.1:
+        raise FlowError("the cell table's rows do not add up to its total")
+    if cells <= 0 or core_area <= 0:
+        raise FlowError("the cell table holds no placed cell")
+    utilisation = 100 * area / core_area
+
+    # the flow's own summary line rounds both figures
+    summary = DESIGN_AREA.findall(text)
+    if len(summary) != 1:
+        raise FlowError("the final report gives no single design area")
+    if abs(int(summary[0][0]) - area) > 1 or abs(int(summary[0][1]) - utilisation) > 1:
+        raise FlowError("the design area line and the cell table disagree")
+    return cells, utilisation
+
+
+def size_metrics(text):
+    """Cell count and utilisation in percent from the final stage's metrics."""
+    try:
+        metrics = json.loads(text)
+        cells = metrics["finish__design__instance__count__stdcell"]
+        share = metrics["finish__design__instance__utilization__stdcell"]
+    except (ValueError, KeyError, TypeError):
+        raise FlowError("the final metrics give no cell count or utilisation") from None
+    if not isinstance(cells, int) or isinstance(cells, bool) or cells <= 0 \
+            or not isinstance(share, (int, float)) or isinstance(share, bool) or not 0 < share <= 1:
+        raise FlowError(f"the final metrics give {cells!r} cells at {share!r} utilisation")
+    return cells, 100 * share
 
 
 def run(command, log, environment, cwd):
@@ -133,6 +185,10 @@ def main():
     violations = route_violations((logs / "5_2_route.log").read_text(errors="replace"))
     if route_metric((logs / "5_2_route.json").read_text()) != violations:
         raise FlowError("the detailed-route log and metrics disagree on the violation count")
+    cells, utilisation = design_size((logs / "6_report.log").read_text(errors="replace"))
+    metric_cells, metric_utilisation = size_metrics((logs / "6_report.json").read_text())
+    if metric_cells != cells or abs(metric_utilisation - utilisation) > 0.05:
+        raise FlowError("the final report and metrics disagree on the cell count or utilisation")
 
     # one timing session for each corner
     timing = work / "timing"
@@ -150,11 +206,14 @@ def main():
                          timing / f"{corner}.log", corner_session, timing))
     setup, hold = worst_slacks(texts)
 
-    summary = {"setup_slack_ns": setup, "hold_slack_ns": hold, "route_violations": violations}
+    summary = {"setup_slack_ns": setup, "hold_slack_ns": hold, "route_violations": violations, "cells": cells,
+               "utilisation_percent": utilisation}
     (work / "seqflow.json").write_text(json.dumps(summary, indent=1) + "\n")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
+    print(f"cells = {cells}")
+    print(f"utilisation_percent = {utilisation:.2f}")
 
 
 if __name__ == "__main__":
