@@ -6,7 +6,7 @@ CONFIGS := signoff/sa.toml signoff/ferlatch.toml
 ROWS ?= all
 JOBS ?= 3
 
-.PHONY: die test unit signoff gds picture crossings longruns saoffset300 trim300 cellpair300 ladder30 stability20 plots tables generated clean
+.PHONY: die test unit signoff gds picture crossings longruns saoffset300 trim300 cellpair300 ladder30 stability20 identity20 scurve plots tables generated clean
 
 die: $(VENV)/ready
 	$(RUN) python3 tools/read_die.py --seed $(SEED) --rows $(ROWS) --jobs $(JOBS)
@@ -36,6 +36,15 @@ saoffset300 trim300 cellpair300 ladder30: $(VENV)/ready
 
 stability20: $(VENV)/ready
 	$(RUN) python3 tools/stability_seeds.py --seeds 20 --jobs $(JOBS)
+
+identity20: $(VENV)/ready
+	$(RUN) python3 tools/identity_seeds.py --seeds 20 --jobs $(JOBS)
+
+scurve: $(VENV)/ready
+	mkdir -p build/scurve
+	printf '%s\n' tt ss_cold ff_hot fs_cold sf_hot | SCURVE_DECISIONS=252 SCURVE_LEVELS=-1,-0.5,0.5,1 \
+		xargs -P $(JOBS) -I{} sh -c '$(RUN) signoff sim signoff/ferlatch.toml scurve --corner {} \
+		--out build/scurve/{} > build/scurve/{}.txt 2>&1 && cp build/scurve/{}/spec/scurve/{}/command.log build/scurve/{}.figures'
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv --system-site-packages $(VENV)

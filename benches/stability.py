@@ -1,9 +1,12 @@
-"""Bit stability of one die across the five corners on the model, with the trim set at tt.
+"""Bit stability and helper data of one die on the model, over the five corners and four more conditions.
 
-Each corner's pairs, amplifier offset, ladder skew and sampled noise are simulated here with the same seed,
-from the corner table in the project's copy of the locked limits. STABILITY_SEED picks the die (default 1).
+Each condition's pairs, amplifier offset, ladder skew and sampled noise are simulated here with the same seed,
+the corners from the corner table in the project's copy of the locked limits. The kept share uses the trim set
+at tt over the five corners. The helper data is enrolled at tt and identified at every condition with seeded
+noisy balances. STABILITY_SEED picks the die (default 1), IDENTITY_MARGIN and IDENTITY_VOTES the mask's M and N.
 """
 
+import json
 import os
 import statistics
 import sys
@@ -20,7 +23,7 @@ import ngspice  # noqa: E402
 import saoffset  # noqa: E402
 import search  # noqa: E402
 import trim  # noqa: E402
-from model import equations, noise  # noqa: E402
+from model import equations, helper, noise  # noqa: E402
 from session import Session  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "ferlatch.limits.toml"
@@ -30,6 +33,8 @@ STEP_CODE = 8
 NODE_FF = 41.0
 NOISE_BAND = "dec 10 1k 100G"
 DIODES = {"tt", "ss", "ff"}
+EXTRA = [{"name": f"tt_{supply}_{climate}", "process": "tt", "vdd": vdd, "temp": temp}
+         for supply, vdd in (("0v9", 0.9), ("1v32", 1.32)) for climate, temp in (("cold", -20), ("hot", 85))]
 
 
 def corners(path=LIMITS):
@@ -155,35 +160,107 @@ def corner_figures(corner, seed, options, netlist, folder):
     return pairs, offset, figures, session
 
 
+def conditions(table):
+    """The locked corners followed by the tt process at both supply ends and both temperature ends."""
+    every = dict(table)
+    for condition in EXTRA:
+        if condition["name"] in every:
+            raise ValueError(f"condition {condition['name']} is already a corner")
+        every[condition["name"]] = dict(condition)
+    return every
+
+
+def setting(name, default, check):
+    text = os.environ.get(name, str(default))
+    try:
+        return check(int(text))
+    except ValueError:
+        raise ValueError(f"{name} is {text!r}") from None
+
+
+def record(path, seed, every, measured, sigmas):
+    """The die's simulated figures per condition, for the sweep over M and N."""
+    figures = {}
+    for name, (pairs, offset, sampled, ladder) in measured.items():
+        figures[name] = {"vdd": every[name]["vdd"], "temp": every[name]["temp"], "differences_mv": pairs,
+                         "offset_mv": offset, "step_mv": ladder.step(), "noise_mv": sigmas[name]}
+    path.write_text(json.dumps({"seed": seed, "conditions": figures}, indent=1) + "\n")
+
+
+def identity(model, static, margin, votes, seed):
+    """Enrollment at tt, then seeded identify passes at every condition; prints the helper data's figures."""
+    enrollment = helper.enrolled(model, margin, votes, seed)
+    kept = enrollment.kept()
+    changed_total, worst_total, movement = 0, 0.0, 0
+    print(f"identity_margin = {margin}")
+    print(f"identity_votes = {votes}")
+    print(f"identity_enrolled_code = {enrollment.trim}")
+    print(f"identity_enrolled_range = {int(enrollment.range)}")
+    for name, figures in model.items():
+        passes = [helper.identify(*figures, votes, helper.draw(seed, name, index)) for index in range(helper.BALANCES)]
+        trims = [trim for trim, _, _ in passes]
+        changed, worst = helper.condition_errors(figures, enrollment, trims, votes)
+        changed_total += len(changed)
+        worst_total = max(worst_total, worst)
+        movement = max(movement, *(abs(trim - enrollment.trim) for trim in trims))
+        own = enrollment
+        if name != helper.ENROLLED:
+            own = helper.enroll(*figures, margin, votes, helper.draw(seed, name, "mask"))
+        voted = statistics.mean(helper.voted_distance(helper.read_errors(*figures, trim, enrollment), votes)
+                                for trim in trims)
+        differences = sum(bits[bit] != enrollment.values[bit] for _, _, bits in passes for bit in kept)
+        ones = statistics.mean(statistics.mean(bits[bit] for bit in kept) for _, _, bits in passes)
+        print(f"{name}_dark_fraction = {1 - helper.kept_share(own):.4f}")
+        print(f"{name}_changed_bits = {len(changed)}")
+        print(f"{name}_worst_error = {worst:.3e}")
+        print(f"{name}_ones_fraction = {ones:.4f}")
+        print(f"{name}_use_code_min = {min(trims)}")
+        print(f"{name}_use_code_max = {max(trims)}")
+        print(f"{name}_range_passes = {sum(flag for _, flag, _ in passes)}")
+        print(f"{name}_read_differences = {differences}")
+        print(f"{name}_voted_distance = {voted:.3e}")
+        print(f"{name}_static_distance = {helper.single_distance(model[helper.ENROLLED], figures, static):.4f}")
+    print(f"identity_kept_share = {helper.kept_share(enrollment):.4f}")
+    print(f"identity_ones_fraction = {helper.ones_share(enrollment):.4f}")
+    print(f"identity_code_movement = {movement}")
+    print(f"identity_changed_bits = {changed_total}")
+    print(f"identity_worst_error = {worst_total:.3e}")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = os.environ["SIGNOFF_NETLIST"]
     seed = int(os.environ.get("STABILITY_SEED", "1"))
+    margin = setting("IDENTITY_MARGIN", helper.MARGIN, helper.check_margin)
+    votes = setting("IDENTITY_VOTES", helper.VOTES, helper.check_votes)
     options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
     table = corners()
     if "tt" not in table:
         raise ValueError("no tt corner")
+    every = conditions(table)
 
     measured = {}
     try:
-        for name, corner in table.items():
+        for name, corner in every.items():
             pairs, offset, sampled, session = corner_figures(corner, seed, options, netlist, folder / name)
             measured[name] = (pairs, offset, sampled, Ladder(session))
         pairs, offset, sampled, ladder = measured["tt"]
         flips = [equations.flip_point(difference, offset) for difference in pairs]
         trim = equations.trim_code(flips, ladder.step())
 
-        kept = {}
+        kept, model, sigmas = {}, {}, {}
         print(f"seed = {seed}")
         print(f"trim_code = {trim}")
         for name, (pairs, offset, sampled, ladder) in measured.items():
             step = ladder.step()
             flips = [equations.flip_point(difference, offset) for difference in pairs]
             own = equations.trim_code(flips, step)
-            latch = noise.latch(table[name]["temp"], NODE_FF)
+            latch = noise.latch(every[name]["temp"], NODE_FF)
             sigma = noise.total(sampled["network"], latch)
-            kept[name] = (pairs, offset, ladder.skew(trim))
-            reference = noise.sampled(table[name]["temp"], NODE_FF)
+            if name in table:
+                kept[name] = (pairs, offset, ladder.skew(trim))
+            model[name], sigmas[name] = (flips, step, sigma), sigma
+            reference = noise.sampled(every[name]["temp"], NODE_FF)
             print(f"{name}_offset_mv = {offset:.4f}")
             print(f"{name}_pair_sigma_mv = {statistics.pstdev(pairs):.4f}")
             print(f"{name}_step_mv = {step:.4f}")
@@ -195,6 +272,7 @@ def main():
             print(f"{name}_unstable_fraction = {equations.unstable_share(flips, own, step, sigma):.4f}")
             print(f"{name}_rhigh_ktc_ratio = {sampled['rhigh'] / reference:.4f}")
             print(f"{name}_rppd_ktc_ratio = {sampled['rppd'] / reference:.4f}")
+        record(folder / "identity.json", seed, every, measured, sigmas)
     finally:
         for *_, ladder in measured.values():
             ladder.session.close()
@@ -206,6 +284,7 @@ def main():
     print(f"noise_mv = {sigma:.4f}")
     print(f"unstable_fraction = {equations.unstable_share(flips, trim, ladder.step(), sigma):.4f}")
     print(f"kept_fraction = {equations.kept_share(kept):.4f}")
+    identity(model, trim, margin, votes, seed)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@ import pytest
 import decision
 import ngspice
 import read_die
+from model import helper
 from fakes import FakeSession
 
 VDD = 1.2
@@ -234,17 +235,52 @@ def test_one_seed_draws_one_die_and_two_seeds_two(tmp_path):
     assert abs(first - 600) < 30 and abs(other - 600) < 30
 
 
-def test_trim_takes_the_median_flip_code_and_reads_the_model_there():
-    # flips at -(D + O): codes -3, -1, 0, +1, +4 at 0.5 mV a code, median_low of five is 0
-    measured = {"differences": [1.0, 0.0, -0.5, -1.0, -2.5], "offset": 0.5, "step": 0.5}
-    code, model = read_die.trim(measured)
-    assert code == 0
-    assert model == [1, 1, 0, 0, 0]
-
-
-def test_trim_follows_the_offset():
+def test_trim_reads_the_model_at_the_code():
+    # D + O + T s at T = -2 and 0.6 mV a code: 0.2, -0.2, 0.1 and -0.1 mV
     measured = {"differences": [0.2, -0.2, 0.1, -0.1], "offset": 1.2, "step": 0.6}
-    code, model = read_die.trim(measured)
-    # D + O + T s is 0.2, -0.2, 0.1 and -0.1 mV
-    assert code == -2
-    assert model == [1, 0, 1, 0]
+    assert read_die.trim(measured, -2) == [1, 0, 1, 0]
+    assert read_die.trim(measured, 0) == [1, 1, 1, 1]
+
+
+def die_of_spread(offset):
+    """128 pairs spread evenly from -6.35 to +6.35 mV, so that the flip points' median sits at -offset."""
+    return {"differences": [(bit - 63.5) / 10 for bit in range(128)], "offset": offset, "step": 0.5}
+
+
+def test_helper_data_balances_at_the_median_and_masks_the_bits_near_it():
+    enrollment = read_die.helper_data(die_of_spread(1.0), 1e-3, 2, 5, 7)
+    # flips at -(D + 1) mV, median -1 mV, two codes of 0.5 mV
+    assert enrollment.trim == -2
+    assert not enrollment.range
+    flips = [-((bit - 63.5) / 10 + 1.0) for bit in range(128)]
+    for bit, flip in enumerate(flips):
+        if abs(flip + 1.0) < 1.0 - 0.01:
+            assert enrollment.dark[bit]
+        elif abs(flip + 1.0) > 1.0 + 0.01:
+            assert not enrollment.dark[bit]
+            assert enrollment.values[bit] == int(flip < -1.0)
+
+
+def test_helper_data_follows_the_offset_sign():
+    high, low = (read_die.helper_data(die_of_spread(offset), 1e-3, 2, 5, 7).trim for offset in (2.0, -2.0))
+    assert (high, low) == (-4, 4)
+
+
+def test_kept_identity_clears_dark_bits():
+    enrollment = helper.Enrollment(0, False, [1, 0, 1, 1], [False, True, True, False])
+    assert read_die.kept_identity([1, 1, 1, 0], enrollment) == ([1, 0, 0, 0], [0, 1, 1, 0])
+    with pytest.raises(ValueError):
+        read_die.kept_identity([1, 1, 1], enrollment)
+
+
+def test_helper_report_counts_kept_bits_read_against_their_enrolled_value():
+    measured = die_of_spread(0.0)
+    enrollment = read_die.helper_data(measured, 1e-3, 2, 5, 7)
+    values = list(enrollment.values)
+    kept = enrollment.kept()
+    values[kept[0]] = 1 - values[kept[0]]
+    lines = read_die.helper_report(values, enrollment, measured, 1e-3, 2, 5)
+    assert lines[1].startswith("helper data at M 2 and N 5: T +0, dark mask ")
+    assert lines[2].endswith(f"{len(kept)} of 128 bits kept, dark bits 0")
+    assert lines[3].endswith("1 kept bits read against their enrolled value")
+    assert read_die.helper_report([None] * 128, enrollment, measured, 1e-3, 2, 5)[-1].startswith("helper data not")

@@ -1,6 +1,7 @@
 import pytest
 
 import agreement
+import identity_seeds
 import ngspice
 import search
 import stability
@@ -79,3 +80,49 @@ def test_seed_table_counts_dies_that_keep_ninety_percent():
     results = {1: dict(figures, kept_fraction=0.95), 2: dict(figures, kept_fraction=0.8)}
     assert "1 of 2 dies at 0.9 or more" in stability_seeds.table(results)
     assert "least 0.800, most 0.950" in stability_seeds.table({2: results[2], 1: results[1]})
+
+
+def test_nine_conditions_add_the_tt_process_at_the_ends():
+    every = stability.conditions(stability.corners())
+    assert list(every)[:5] == ["tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot"]
+    extra = {name: (every[name]["process"], every[name]["vdd"], every[name]["temp"]) for name in list(every)[5:]}
+    assert extra == {"tt_0v9_cold": ("tt", 0.9, -20), "tt_0v9_hot": ("tt", 0.9, 85),
+                     "tt_1v32_cold": ("tt", 1.32, -20), "tt_1v32_hot": ("tt", 1.32, 85)}
+    assert "mos_tt_mismatch" in stability.header(every["tt_0v9_hot"], 1, "")
+    with pytest.raises(ValueError):
+        stability.conditions({"tt_0v9_cold": {}})
+
+
+@pytest.mark.parametrize("text", ["4.5", "", "many", "0", "16"])
+def test_garbled_margin_fails(monkeypatch, text):
+    monkeypatch.setenv("IDENTITY_MARGIN", text)
+    with pytest.raises(ValueError):
+        stability.setting("IDENTITY_MARGIN", stability.helper.MARGIN, stability.helper.check_margin)
+
+
+def test_votes_from_the_environment(monkeypatch):
+    monkeypatch.setenv("IDENTITY_VOTES", "15")
+    assert stability.setting("IDENTITY_VOTES", stability.helper.VOTES, stability.helper.check_votes) == 15
+    monkeypatch.setenv("IDENTITY_VOTES", "14")
+    with pytest.raises(ValueError):
+        stability.setting("IDENTITY_VOTES", stability.helper.VOTES, stability.helper.check_votes)
+    monkeypatch.delenv("IDENTITY_VOTES")
+    assert stability.setting("IDENTITY_VOTES", stability.helper.VOTES, stability.helper.check_votes) == stability.helper.VOTES
+
+
+class FixedLadder:
+    def step(self):
+        return 0.6
+
+
+def test_recorded_figures_read_back_for_the_sweep(tmp_path):
+    every = stability.conditions(stability.corners())
+    pairs = [0.01 * bit for bit in range(stability.BITS)]
+    measured = {name: (pairs, -1.0, {}, FixedLadder()) for name in every}
+    path = tmp_path / "identity.json"
+    stability.record(path, 5, every, measured, {name: 0.5 for name in every})
+    model = identity_seeds.parse_die(path.read_text(), 5, list(every))
+    flips, step, noise = model["tt_1v32_hot"]
+    assert flips[3] == pytest.approx(0.97) and step == 0.6 and noise == 0.5
+    with pytest.raises(identity_seeds.RunError):
+        identity_seeds.parse_die(path.read_text(), 6, list(every))

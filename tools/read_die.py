@@ -1,11 +1,10 @@
 """Read the identity bits of one sample die through fl_top at the typical corner, trimmed to its own median
-flip code.
+flip code, and give its helper data.
 
 python3 tools/read_die.py [--seed N] [--rows all|0,1] [--jobs 3] [--folder build/work/die]
 """
 
 import argparse
-import math
 import os
 import resource
 import sys
@@ -14,13 +13,14 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "tools")]
+sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
 
 import decision  # noqa: E402
 import latch  # noqa: E402
 import ngspice  # noqa: E402
 import search  # noqa: E402
-from model import equations, noise  # noqa: E402
+import stability  # noqa: E402
+from model import equations, helper, noise  # noqa: E402
 from session import Session  # noqa: E402
 
 ROWS = 16
@@ -49,10 +49,7 @@ CALIBRATION_MV = 10.0
 # two sessions of one netlist and seed give the same operating point to the printed digits
 DRAW_MV = 1e-4
 
-# sampled noise, an estimate with no .noise run behind it: kT/C of both 41 fF sampling capacitors and the
-# latch's own share, which errs high because the bitlines add to the sampled capacitance
-SAMPLING_FF = 41.0
-NOISE_MV = noise.total(math.sqrt(2) * noise.sampled(27, SAMPLING_FF), noise.latch(27, SAMPLING_FF))
+TEMP_C = 27
 
 
 def pin_levels(row, col, code):
@@ -95,7 +92,7 @@ def deck(seed, vdd):
     low = PERIOD_NS / 2 - EDGE_NS
     lines = ["* die", *header(seed), f".include {ngspice.STDCELLS}"]
     lines += [f".include {ngspice.ROOT / 'circuits' / (block + '.sp')}" for block in BLOCKS]
-    lines += ["", ".temp 27", OPTIONS, ".param prev=1", f"vdd vdd 0 {vdd:g}", "",
+    lines += ["", f".temp {TEMP_C}", OPTIONS, ".param prev=1", f"vdd vdd 0 {vdd:g}", "",
               "* clock from the sample phase, so that a decision starts from the operating point",
               f"vclk clk_s 0 pulse({vdd:g} 0 {FALL_NS}n {EDGE_NS}n {EDGE_NS}n {low:g}n {PERIOD_NS}n)",
               "rclk clk_s clk 200", f"ven en_s 0 {vdd:g}", "ren en_s en 1k", ""]
@@ -252,11 +249,37 @@ def measure(text, folder, timeout):
                 "supply": die.supply, "runs": die.count, "retried": die.retries}
 
 
-def trim(measured):
-    """T from the die's flip points, and the bits that the model reads at T."""
-    differences, offset, step = measured["differences"], measured["offset"], measured["step"]
-    code = equations.trim_code([equations.flip_point(difference, offset) for difference in differences], step)
-    return code, equations.values(differences, offset, code * step)
+def sampled_noise(seed, vdd, folder):
+    """sigma_n in mV, the model's: .noise of the sampling network with the die's seed, as the stability bench
+    runs it, and the latch's estimate."""
+    folder.mkdir(parents=True, exist_ok=True)
+    head, netlist = folder / "header.spice", folder / "cells.spice"
+    head.write_text("\n".join([*header(seed), f".temp {TEMP_C}", f".param vdd={vdd:g}", ""]))
+    netlist.write_text("\n".join([f".include {ngspice.STDCELLS}"] +
+                                 [f".include {ngspice.ROOT / 'circuits' / (block + '.sp')}" for block in BLOCKS]) + "\n")
+    figures = ngspice.figures(ngspice.run(stability.noise_deck(head, netlist), folder, "noise"))
+    network = decision.figure({name: values[-1] for name, values in figures.items()}, "network_mv")
+    return noise.total(network, noise.latch(TEMP_C, stability.NODE_FF))
+
+
+def helper_data(measured, noise_mv, margin, votes, seed):
+    """The die's enrollment on the model: a balance with the read noise, then the mask at T +- M, drawn
+    from the die's seed."""
+    flips = [equations.flip_point(difference, measured["offset"]) for difference in measured["differences"]]
+    return helper.enroll(flips, measured["step"], noise_mv, margin, votes, helper.draw(seed, "enroll"))
+
+
+def trim(measured, code):
+    """The bits that the model reads at code, sign(D + O + T s)."""
+    return equations.values(measured["differences"], measured["offset"], code * measured["step"])
+
+
+def kept_identity(values, enrollment):
+    """The read bits with every dark bit cleared, and the mask, both as identities."""
+    if len(values) != len(enrollment.dark):
+        raise ValueError(f"{len(values)} bits read against a mask of {len(enrollment.dark)}")
+    dark = [int(flag) for flag in enrollment.dark]
+    return [value * (1 - flag) for value, flag in zip(values, dark)], dark
 
 
 def read_rows(text, folder, rows, code, references, timeout):
@@ -280,7 +303,8 @@ def report(seed, rows, values, model, measured, code, noise_mv):
     lines = [f"die seed {seed}, tt, {supply:g} V, 27 C",
              f"offset O {offset:+.3f} mV, step s {step:.4f} mV per code (vdd/1800 is {1000 * supply / 1800:.4f}), "
              f"trim code T {code:+d} (median flip code), T s {code * step:+.3f} mV",
-             f"noise {noise_mv:.3f} mV rms, an estimate (kT/C of the sampling capacitors with the latch's share)", ""]
+             f"noise {noise_mv:.3f} mV rms, the model's estimate (.noise of the sampling network with the "
+             f"latch's share)", ""]
     lines.append(" row  col  bit     D mV     F mV  F-Ts mV   read error  read  model")
     for row in rows:
         for col in range(COLUMNS):
@@ -305,6 +329,23 @@ def report(seed, rows, values, model, measured, code, noise_mv):
     return lines
 
 
+def helper_report(values, enrollment, measured, noise_mv, margin, votes):
+    """The helper data, the kept identity and the worst majority error of a kept bit at T."""
+    lines = [""]
+    if None in values:
+        return lines + ["helper data not given, not every row was read"]
+    kept, dark = kept_identity(values, enrollment)
+    flips = [equations.flip_point(difference, measured["offset"]) for difference in measured["differences"]]
+    errors = helper.read_errors(flips, measured["step"], noise_mv, enrollment.trim, enrollment)
+    against = sum(values[bit] != enrollment.values[bit] for bit in enrollment.kept())
+    lines += [f"helper data at M {margin} and N {votes}: T {enrollment.trim:+d}"
+              f"{', range' if enrollment.range else ''}, dark mask {identity_hex(dark)}",
+              f"kept identity {identity_hex(kept)}, {len(enrollment.kept())} of {BITS} bits kept, dark bits 0",
+              f"worst majority error of a kept bit at T {helper.worst_error(errors, votes):.2g}, "
+              f"{against} kept bits read against their enrolled value"]
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--seed", type=int, default=7)
@@ -313,6 +354,8 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--folder", default="build/work/die")
     parser.add_argument("--timeout", type=float, default=3600)
+    parser.add_argument("--margin", type=int, default=helper.MARGIN)
+    parser.add_argument("--votes", type=int, default=helper.VOTES)
     options = parser.parse_args()
     try:
         rows = parse_rows(options.rows)
@@ -320,12 +363,19 @@ def main():
         parser.error(str(error))
     if not 1 <= options.jobs <= ROWS:
         parser.error(f"jobs is 1 to {ROWS}")
+    try:
+        helper.check_margin(options.margin), helper.check_votes(options.votes)
+    except ValueError as error:
+        parser.error(str(error))
     started, cpu = time.monotonic(), processor_seconds()
 
     folder = Path(options.folder)
     text = deck(options.seed, options.vdd)
     measured = measure(text, folder / "measure", options.timeout)
-    code, model = trim(measured)
+    noise_mv = sampled_noise(options.seed, options.vdd, folder / "noise")
+    enrollment = helper_data(measured, noise_mv, options.margin, options.votes, options.seed)
+    code = enrollment.trim
+    model = trim(measured, code)
 
     # rows go round the workers, each in its own folder and session of the same netlist
     jobs = min(options.jobs, len(rows))
@@ -338,7 +388,8 @@ def main():
             for row, word in future.result().items():
                 values[row * COLUMNS:(row + 1) * COLUMNS] = word
 
-    print("\n".join(report(options.seed, rows, values, model, measured, code, NOISE_MV)))
+    print("\n".join(report(options.seed, rows, values, model, measured, code, noise_mv)))
+    print("\n".join(helper_report(values, enrollment, measured, noise_mv, options.margin, options.votes)))
     print(f"read in {time.monotonic() - started:.0f} s of wall time and {processor_seconds() - cpu:.0f} s of CPU "
           f"time, {jobs} workers, {measured['runs']} runs in the measuring session, "
           f"{measured['retried']} decisions retried")
