@@ -117,14 +117,63 @@ def run_main(monkeypatch, *arguments):
     plots.main()
 
 
-def test_whole_run_draws_six_plots(tmp_path, monkeypatch, capsys):
+def write_sweep(path, rows=None, header="margin,votes,median_kept_share,least_kept_share,worst_error"):
+    """A sweep whose kept share falls by 0.05 a code of margin and whose error falls tenfold a code, more
+    votes lowering it by as many decades as votes / 4."""
+    if rows is None:
+        rows = [f"{margin},{votes},{1 - 0.05 * margin:.4f},{0.9 - 0.05 * margin:.4f},"
+                f"{10.0 ** (-margin - votes // 4):.3e}" for votes in (1, 3, 5, 9, 15, 31) for margin in range(1, 16)]
+    path.write_text("\n".join([header, *rows]) + "\n")
+    return path
+
+
+def test_sweep_keeps_the_plotted_votes_in_margin_order(tmp_path):
+    curves = plots.sweep(write_sweep(tmp_path / "sweep.csv"))
+    assert list(curves) == [1, 5, 9, 15, 31]
+    assert [row[0] for row in curves[9]] == list(range(1, 16))
+    assert curves[9][2] == pytest.approx((3, 0.85, 0.75, 1e-5))
+    assert curves[31][0][3] == pytest.approx(1e-8)
+
+
+def test_sweep_takes_inf_as_no_kept_bit(tmp_path):
+    rows = [f"{margin},{votes},0.5,0.4,{'inf' if margin == 15 else '1e-3'}" for votes in (1, 5, 9, 15, 31)
+            for margin in range(1, 16)]
+    assert plots.sweep(write_sweep(tmp_path / "sweep.csv", rows))[5][14][3] == float("inf")
+
+
+@pytest.mark.parametrize("change", ["garbled", "missing", "twice", "columns", "share", "absent"])
+def test_garbled_short_or_missing_sweep_fails(tmp_path, change):
+    rows = [f"{margin},{votes},0.5,0.4,1e-3" for votes in (1, 5, 9, 15, 31) for margin in range(1, 16)]
+    header = "margin,votes,median_kept_share,least_kept_share,worst_error"
+    if change == "garbled":
+        rows[7] = "8,1,half,0.4,1e-3"
+    elif change == "missing":
+        del rows[20]
+    elif change == "twice":
+        rows.append(rows[0])
+    elif change == "columns":
+        header = "margin,votes,least_kept_share,median_kept_share,worst_error"
+    elif change == "share":
+        rows[3] = "4,1,1.5,0.4,1e-3"
+    path = write_sweep(tmp_path / "sweep.csv", rows, header)
+    if change == "absent":
+        path.unlink()
+    with pytest.raises(plots.PlotError):
+        plots.sweep(path)
+
+
+def test_whole_run_draws_seven_plots(tmp_path, monkeypatch, capsys):
     run = fake_run(tmp_path / "run")
-    run_main(monkeypatch, run, tmp_path / "out", "--seeds", CASES / "seeds.csv")
+    run_main(monkeypatch, run, tmp_path / "out", "--seeds", CASES / "seeds.csv",
+             "--sweep", write_sweep(tmp_path / "sweep.csv"))
     drawn = sorted(path.name for path in (tmp_path / "out").glob("*.png"))
-    assert drawn == ["flips.png", "ladder.png", "offset.png", "se_to_valid.png", "stability.png", "waveform.png"]
+    assert drawn == ["flips.png", "identity.png", "ladder.png", "offset.png", "se_to_valid.png", "stability.png",
+                     "waveform.png"]
     printed = capsys.readouterr().out
     assert "tt: 30 samples" in printed and "3 dies" in printed
     assert "changes at 251.8 ns" in printed
+    # the first margin under 1e-6 at N = 9 is 4 (1e-6 is not under), keeping 0.8
+    assert "N 9: M 5 keeps 0.750 (least 0.650) at 1e-07" in printed
 
 
 def test_missing_sample_leaves_its_plots_out_and_fails(tmp_path, monkeypatch):
@@ -134,9 +183,9 @@ def test_missing_sample_leaves_its_plots_out_and_fails(tmp_path, monkeypatch):
     out.mkdir()
     (out / "offset.png").write_bytes(b"earlier run")
     with pytest.raises(plots.PlotError) as failure:
-        run_main(monkeypatch, run, out, "--seeds", CASES / "seeds.csv")
+        run_main(monkeypatch, run, out, "--seeds", CASES / "seeds.csv", "--sweep", tmp_path / "no_sweep.csv")
     assert "offset.png not drawn" in str(failure.value) and "flips.png not drawn" in str(failure.value)
-    assert "ff_hot_sample_7" in str(failure.value)
+    assert "ff_hot_sample_7" in str(failure.value) and "identity.png not drawn" in str(failure.value)
     assert sorted(path.name for path in out.glob("*.png")) == ["ladder.png", "se_to_valid.png", "stability.png",
                                                               "waveform.png"]
 

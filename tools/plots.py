@@ -1,6 +1,7 @@
-"""Datasheet plots from a sign-off run of the read path and the 20-die stability table.
+"""Datasheet plots from a sign-off run of the read path, the 20-die stability table and the 20-die helper-data
+sweep.
 
-python3 tools/plots.py [RUN] [OUT] [--seeds build/stability/seeds.csv]
+python3 tools/plots.py [RUN] [OUT] [--seeds build/stability/seeds.csv] [--sweep build/identity/sweep.csv]
 """
 
 import argparse
@@ -24,6 +25,7 @@ LIMITS = ROOT / "signoff" / "ferlatch.limits.toml"
 RUN = ROOT / "build" / "signoff" / "ferlatch"
 OUT = ROOT / "doc" / "plots"
 SEEDS = ROOT / "build" / "stability" / "seeds.csv"
+SWEEP = ROOT / "build" / "identity" / "sweep.csv"
 
 OFFSET_SAMPLES = 30
 MODEL_SAMPLES = 20
@@ -33,6 +35,10 @@ STEP_LIMITS = (0.75, 1.25)
 DELAY_LIMIT_NS = 5.0
 KEPT_STRETCH = 0.9
 SEED_COLUMNS = ("seed", "offset_abs_mv", "noise_mv", "unstable_fraction", "kept_fraction", "trim_code")
+SWEEP_COLUMNS = ("margin", "votes", "median_kept_share", "least_kept_share", "worst_error")
+SWEEP_VOTES = (1, 5, 9, 15, 31)
+MARGINS = range(1, 16)
+ERROR_TARGET = 1e-6
 WINDOW_NS = (200.0, 400.0)
 SIZE = (6.4, 4.0)
 GRID_SIZE = (8.0, 5.0)
@@ -172,6 +178,35 @@ def seeds(path):
     if len(dies) < 2 or sorted(numbers) != list(range(1, len(dies) + 1)):
         raise PlotError(f"{path}: seeds {numbers}, expected 1 to the count of dies")
     return dies
+
+
+def sweep(path):
+    """{votes: [(margin, median kept, least kept, worst error)]} of the helper-data sweep for the plotted votes,
+    every margin from 1 to 15 present once. A worst error of inf means that some die keeps no bit."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    found = {}
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = tuple(next(reader, ()))
+        if header != SWEEP_COLUMNS:
+            raise PlotError(f"{path}: columns {header}, expected {SWEEP_COLUMNS}")
+        for number, row in enumerate(reader, 2):
+            try:
+                margin, votes = int(row[0]), int(row[1])
+                shares = [float(word) for word in row[2:4]]
+                error = float(row[4])
+            except (ValueError, IndexError):
+                raise PlotError(f"{path}:{number}: unparsed line {','.join(row)}") from None
+            if len(row) != len(SWEEP_COLUMNS) or not all(0 <= share <= 1 for share in shares) \
+                    or not (0 <= error <= 1 or error == math.inf) or (margin, votes) in found:
+                raise PlotError(f"{path}:{number}: {','.join(row)}")
+            found[(margin, votes)] = (margin, *shares, error)
+    missing = [(margin, votes) for votes in SWEEP_VOTES for margin in MARGINS if (margin, votes) not in found]
+    if missing:
+        raise PlotError(f"{path}: no row for margin and votes {missing[:3]}")
+    return {votes: [found[(margin, votes)] for margin in MARGINS] for votes in SWEEP_VOTES}
 
 
 # statistics
@@ -410,6 +445,36 @@ def stability_plot(dies, out):
           f"{max(offsets):.2f} mV")
 
 
+def identity_plot(curves, out):
+    fig, (kept_axis, error_axis) = figure_of(GRID_SIZE, 1, 2)
+    for index, (votes, rows) in enumerate(curves.items()):
+        margins = [row[0] for row in rows]
+        kept_axis.plot(margins, [row[1] for row in rows], marker="o", markersize=3, color=f"C{index}",
+                       label=f"N = {votes}")
+        kept_axis.plot(margins, [row[2] for row in rows], linestyle=":", color=f"C{index}")
+        finite = [(row[0], max(row[3], 1e-40)) for row in rows if math.isfinite(row[3])]
+        error_axis.semilogy([margin for margin, _ in finite], [error for _, error in finite], marker="o",
+                            markersize=3, color=f"C{index}", label=f"N = {votes}")
+    error_axis.axhline(ERROR_TARGET, color="C3", linestyle="--", linewidth=1, label=f"{ERROR_TARGET:g}")
+    kept_axis.set_xlabel("M, codes each side of T")
+    kept_axis.set_ylabel("share of bits kept, median (least dotted)")
+    error_axis.set_xlabel("M, codes each side of T")
+    error_axis.set_ylabel("worst majority error of a kept bit")
+    error_axis.set_ylim(bottom=1e-40, top=2)
+    kept_axis.legend(fontsize=8)
+    error_axis.legend(fontsize=8)
+    fig.suptitle("Helper data over 20 dies and nine conditions", fontsize=10)
+    fig.tight_layout()
+    path = save(fig, out, "identity.png")
+    print(f"{path.name}:")
+    for votes, rows in curves.items():
+        holding = [row for row in rows if row[3] < ERROR_TARGET]
+        best = max(holding, key=lambda row: (row[1], -row[0]), default=None)
+        text = "no margin under the target" if best is None else \
+            f"M {best[0]} keeps {best[1]:.3f} (least {best[2]:.3f}) at {best[3]:.2g}"
+        print(f"  N {votes}: {text}")
+
+
 def waveform_plot(data, out):
     waves = data["waves"]
     time = waves["time"] * 1e9
@@ -443,6 +508,7 @@ def main():
     parser.add_argument("run", nargs="?", type=Path, default=RUN)
     parser.add_argument("out", nargs="?", type=Path, default=OUT)
     parser.add_argument("--seeds", type=Path, default=SEEDS)
+    parser.add_argument("--sweep", type=Path, default=SWEEP)
     options = parser.parse_args()
     if not options.run.is_dir():
         raise PlotError(f"{options.run} is missing")
@@ -454,6 +520,7 @@ def main():
                 "ladder.png": (lambda: ladder_data(options.run, table), ladder_plot),
                 "se_to_valid.png": (lambda: delay_data(options.run, table), delay_plot),
                 "stability.png": (lambda: seeds(options.seeds), stability_plot),
+                "identity.png": (lambda: sweep(options.sweep), identity_plot),
                 "waveform.png": (lambda: waveform_data(options.run), waveform_plot)}
 
     # a plot whose inputs are incomplete is not drawn, and its earlier file is removed so that no plot of
