@@ -52,7 +52,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 plots: $(VENV)/ready
-	$(RUN) python3 tools/plots.py build/signoff/ferlatch doc/plots
+	$(RUN) python3 tools/plots.py build/signoff/ferlatch doc/plots --seeds build/identity/stability.csv
 
 tables: $(VENV)/ready
 	$(RUN) python3 tools/gmid.py

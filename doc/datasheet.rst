@@ -8,7 +8,7 @@ a 16 x 8 array of cell pairs. A column mux passes the addressed pair to one volt
 the amplifier's offset. In test a sequencer sweeps it to find each bit's flip point.
 
 The plots in this document are drawn by tools/plots.py (``make plots``) from the folders of the sign-off run
-named beside each figure and from the 20-die table of ``make stability20``.
+named beside each figure and from the 20-die tables of ``make identity20``.
 
 Block diagram
 -------------
@@ -418,6 +418,61 @@ about 110 fF a side. With 0.53 mV at tt, a bit whose flip point lies within 1.6 
 error above 1e-3, which is 33 % of the bits of that die. These bits are the ones that the later helper-data scheme
 must handle.
 
+The latch's share is measured by a transient S-curve (benches/scurve.py) on the extracted fl_sa behind
+fl_colmux. Seeded trrandom current sources sit across the drain and source of each latch device (xla, xlb,
+xma, xmb), each sized from the device's drain-current noise density by .noise at its present gate drive,
+so that a device that is off adds nothing. The sources hold a new Gaussian value every 25 ps, and regeneration
+grows the latch split by e every 135 ps at ff_hot and 600 ps at ss_cold. The input gates get no source, so the
+sampling network's share stays out of the measurement, and the tail's own noise, common to both sides, is left
+out. Decisions at four inputs around the noise-free flip point, each with its own seed, are fitted to a Gaussian
+by maximum likelihood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 24 18 12 12
+
+   * - Corner
+     - measured
+     - 95 % interval
+     - estimate
+     - ratio
+     - decisions
+   * - tt
+     - 0.414 mV
+     - 0.339 to 0.525 mV
+     - 0.450 mV
+     - 0.92
+     - 252
+   * - ss_cold
+     - 0.337 mV
+     - 0.280 to 0.420 mV
+     - 0.413 mV
+     - 0.82
+     - 252
+   * - ff_hot
+     - 0.451 mV
+     - 0.369 to 0.574 mV
+     - 0.491 mV
+     - 0.92
+     - 252
+   * - fs_cold
+     - 0.375 mV
+     - 0.308 to 0.475 mV
+     - 0.413 mV
+     - 0.91
+     - 252
+   * - sf_hot
+     - 0.428 mV
+     - 0.352 to 0.539 mV
+     - 0.491 mV
+     - 0.87
+     - 252
+
+The figures come from ``make scurve`` on commit 0e2fe37 (25.6 CPU-min). The measured noise lies under the
+estimate at every corner, so gamma stays at 1 and the helper data's figures, which use the estimate, err high.
+The upper ends of the intervals reach 1.02 to 1.17 of the estimate, so 252 decisions a corner do not prove the
+bound at 95 % at any one corner. CI runs 100 decisions at tt as the row latch_noise_under_estimate.
+
 Bit stability
 ~~~~~~~~~~~~~
 
@@ -436,124 +491,127 @@ point change value. ``make stability20`` runs it over 20 dies.
      - unstable share at tt
      - kept share
    * - 1
-     - 1.86 mV
-     - -4
-     - 0.328
-     - 0.898
-   * - 2
-     - 2.57 mV
-     - +4
-     - 0.328
-     - 0.805
-   * - 3
-     - 1.90 mV
-     - +2
+     - 0.08 mV
+     - -1
      - 0.320
-     - 0.883
-   * - 4
-     - 4.91 mV
-     - -7
-     - 0.336
-     - 0.719
-   * - 5
-     - 2.04 mV
-     - +3
+     - 0.844
+   * - 2
+     - 0.19 mV
+     - +0
      - 0.328
-     - 0.867
-   * - 6
-     - 1.27 mV
-     - +3
-     - 0.336
-     - 0.906
-   * - 7
-     - 2.33 mV
-     - -5
-     - 0.352
-     - 0.711
-   * - 8
-     - 1.00 mV
-     - -2
-     - 0.336
-     - 0.820
-   * - 9
-     - 3.09 mV
-     - +6
-     - 0.352
-     - 0.812
-   * - 10
-     - 0.80 mV
-     - -2
-     - 0.375
-     - 0.742
-   * - 11
-     - 2.40 mV
-     - +4
-     - 0.391
-     - 0.852
-   * - 12
-     - 0.66 mV
-     - +1
-     - 0.297
-     - 0.984
-   * - 13
-     - 3.05 mV
-     - -5
+     - 0.781
+   * - 3
+     - 0.34 mV
+     - -1
+     - 0.367
+     - 0.969
+   * - 4
+     - 1.13 mV
+     - +2
      - 0.344
-     - 0.734
-   * - 14
-     - 0.70 mV
+     - 0.781
+   * - 5
+     - 3.37 mV
+     - -5
+     - 0.320
+     - 0.766
+   * - 6
+     - 1.65 mV
+     - +4
+     - 0.336
+     - 0.898
+   * - 7
+     - 2.13 mV
+     - -5
+     - 0.336
+     - 0.883
+   * - 8
+     - 0.80 mV
+     - +1
+     - 0.328
+     - 0.945
+   * - 9
+     - 1.07 mV
+     - -1
+     - 0.375
+     - 0.969
+   * - 10
+     - 1.52 mV
+     - +2
+     - 0.391
+     - 0.820
+   * - 11
+     - 2.04 mV
+     - -3
+     - 0.359
+     - 0.906
+   * - 12
+     - 0.11 mV
      - +0
      - 0.305
-     - 0.922
-   * - 15
-     - 0.47 mV
-     - +0
-     - 0.383
-     - 0.664
-   * - 16
-     - 1.29 mV
-     - -2
-     - 0.398
-     - 0.867
-   * - 17
-     - 0.29 mV
-     - +0
-     - 0.273
-     - 0.789
-   * - 18
-     - 1.44 mV
+     - 0.781
+   * - 13
+     - 1.40 mV
      - -3
-     - 0.312
-     - 0.922
-   * - 19
-     - 2.88 mV
+     - 0.336
+     - 0.844
+   * - 14
+     - 0.64 mV
+     - -2
+     - 0.305
+     - 0.906
+   * - 15
+     - 0.78 mV
+     - -2
+     - 0.367
+     - 0.797
+   * - 16
+     - 3.40 mV
+     - +5
+     - 0.398
+     - 0.812
+   * - 17
+     - 0.35 mV
+     - +0
+     - 0.297
+     - 0.844
+   * - 18
+     - 3.06 mV
      - +4
-     - 0.273
-     - 0.875
-   * - 20
-     - 0.87 mV
+     - 0.312
+     - 0.867
+   * - 19
+     - 0.21 mV
      - +1
+     - 0.258
+     - 0.953
+   * - 20
+     - 0.40 mV
+     - -1
      - 0.344
-     - 0.625
+     - 0.938
 
-The 20 dies come from ``make stability20`` on commit 18534ca, which runs the stability bench once through
-signoff for its netlist (the extracted fl_sa and the schematics of the other blocks) and then once for each
-die seed. The kept share has a median of 0.836 and ranges from 0.625 to 0.984, and 4 of the 20 dies keep 0.9 or
+The 20 dies come from ``make identity20`` on commit 41f14ac, which runs the stability bench once through signoff
+for its netlist (the extracted fl_sa and the schematics of the other blocks) and then once for each die seed. The
+kept share has a median of 0.855 and ranges from 0.766 to 0.969, and 7 of the 20 dies keep 0.9 or
 more, so the stretch row bit_stability is missed. The sampled noise comes out at 0.526 mV at tt for every die, so
-the mismatch draw does not move it at the printed precision.
+the mismatch draw does not move it at the printed precision. The dies differ from those of earlier runs with the
+same seeds, because the SE driver's new devices in fl_phase changed the order in which the mismatch is drawn.
 
 .. figure:: plots/stability.png
 
-   Share of bits kept across the five corners against abs(O) at tt, 20 dies of ``make stability20`` on commit
-   18534ca.
+   Share of bits kept across the five corners against abs(O) at tt, 20 dies of ``make identity20`` on commit
+   41f14ac.
 
 Test mode and sequencer
 -----------------------
 
-fl_seq (logic/fl_seq.sv) runs the tester's margin sweep on fl_top's pins, one read per CLK period. Each rising
-edge captures Q from the read set up one period earlier and sets ROW, COL and TRIM for the next. Each bit is read
-at code 0, then at +1 to +31 and at -1 to -31, each polarity ending at the first code where Q differs from its
-code-0 value. A full sweep takes at most 128 x 63 reads, 0.81 ms at 10 MHz.
+fl_seq (logic/fl_seq.sv) runs four passes on fl_top's pins, one read per CLK period: the tester's margin
+sweep, and the balance, mask and identify passes of the helper data (see Helper data). Each rising edge captures
+Q from the read set up one period earlier and sets ROW, COL and TRIM for the next, with no idle period between
+reads. In the sweep, each bit is read at code 0, then at +1 to +31 and at -1 to -31, each polarity ending at
+the first code where Q differs from its code-0 value. A full sweep takes at most 128 x 63 reads, 0.81 ms at
+10 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -570,8 +628,29 @@ code-0 value. A full sweep takes at most 128 x 63 reads, 0.81 ms at 10 MHz.
    * - start
      - input
      - 1
-     - starts a sweep of all 128 bits at the first rising edge that finds it high while idle, ignored during a
-       sweep, must be 0 or 1 once reset is released
+     - starts the pass that mode selects at the first rising edge that finds it high while idle, ignored during
+       a pass, must be 0 or 1 once reset is released
+   * - mode
+     - input
+     - 2
+     - 0 sweep, 1 balance, 2 mask, 3 identify, sampled with start
+   * - margin
+     - input
+     - 4
+     - M, the mask's codes on each side of T, 1 to 15, held for the whole pass
+   * - votes
+     - input
+     - 5
+     - N, reads per majority, odd from 1 to 31, held for the whole pass (an even setting reads one more, and 0
+       reads once)
+   * - static_trim
+     - input
+     - 1
+     - identify reads at trim_in without a balance, sampled with start
+   * - trim_in
+     - input
+     - 6
+     - the static trim in sign and magnitude
    * - q
      - input
      - 1
@@ -587,24 +666,33 @@ code-0 value. A full sweep takes at most 128 x 63 reads, 0.81 ms at 10 MHz.
    * - value
      - output
      - 1
-     - the bit at code 0
+     - the bit at code 0 (sweep), its majority at T (identify), or its common majority at T+M and T-M (mask, 0
+       for a dark bit)
    * - unstable
      - output
      - 1
-     - the bit changed on both sides
+     - the bit changed on both sides (sweep)
    * - flip
      - output
      - 6
      - first changed code in sign and magnitude, the side that the code-0 value points to where both changed,
-       minus zero (100000) where neither did
+       minus zero (100000) where neither did (sweep); T after a balance, held through the pass that follows
+   * - dark
+     - output
+     - 1
+     - the bit's majorities at T+M and T-M differ, or one of the codes was held at the ladder's end (mask)
+   * - range
+     - output
+     - 1
+     - the balance ended at either end of the ladder, or a mask code was held there
    * - valid
      - output
      - 1
-     - high for one period from the edge that captures the bit's last read, with bit, value, unstable and flip
+     - high for one period with each result, and once with T at the end of a balance
    * - done
      - output
      - 1
-     - rises with bit 127's valid and stays high until the next start or reset
+     - rises with the last result and stays high until the next start or reset
 
 A stable 0 flips only on the positive side and a stable 1 only on the negative side, so a flip of the other sign
 on one side only points to a noisy read.
@@ -638,6 +726,199 @@ neither side or on both, bits exactly at a code boundary and a reset in the midd
 constrains Q with an input delay of 50 ns minimum and 57 ns maximum against the clock, from the read bench's
 hold (51.2 ns at ff_hot) and the decision at ss_cold, and the fl_top pins to settle within 5 ns of the rising
 edge. All figures come from the clean-clone CI run of commit 18534ca.
+
+Helper data
+-----------
+
+A bit is only as steady as its distance from the threshold at which it is read. The pair differences keep their
+order over supply and temperature, while the amplifier's offset moves between conditions and every read carries
+sampled noise. The helper data therefore masks the bits whose flip points lie near the die's median, once at
+enrollment, and the identity is read by a majority of N reads at a threshold that a balance finds at the present
+condition. The helper data is the dark mask (128 bits) and the enrolled T (6 bits). It says which bits are weak,
+not their values.
+
+fl_seq runs three passes for it, selected by mode:
+
+- Balance. A binary search over the 63 codes for the two adjacent codes that bracket 64 ones among the 128 bits.
+  The bracket starts one past each end of the ladder, so six probes settle it. Each probe reads every bit once
+  and counts the ones, and a probe whose count lies within 8 of 64 is read again with every bit read N times,
+  its count of majorities then deciding. The pass ends on whichever code of the last bracket has its count
+  nearer 64, a tie going to the code of smaller magnitude, so T is the die's median flip code rounded to a code.
+  T leaves on flip with one strobe. A bracket that never leaves an end of the ladder raises range with T held at
+  that end, because the offset then lies beyond the ladder.
+- Mask (enrollment, once, on the tester at 1.2 V and room temperature). A balance, then every bit is read N times
+  at T+M and N times at T-M. A bit whose two majorities differ is dark, with value 0. A code past the ladder's end
+  is held there, and the bit is dark and range is raised, so the mask never claims a margin that was not read.
+- Identify (use). A balance, then N reads of every bit at T, whose majority is the bit's value. With static_trim
+  set, the reads use trim_in and no balance is run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Pass at 10 MHz
+     - Reads
+     - Time at N = 31 (N = 9)
+   * - sweep
+     - up to 128 x 63
+     - up to 807 us
+   * - balance
+     - 6 x 128, plus N x 128 for each probe within 8 of 64 (two assumed here)
+     - 870 us (307 us)
+   * - mask
+     - balance, then 2 x N x 128
+     - 1664 us (538 us)
+   * - identify
+     - balance, then N x 128
+     - 1267 us (422 us)
+
+Each pass takes one more period for its start. A die whose pairs spread thinly near the median can have more than
+two probes within 8 of 64, up to 768 + 6 x N x 128 reads for the balance. The seqbench case of a die with two bits
+per code had five.
+
+Recommended setting
+~~~~~~~~~~~~~~~~~~~
+
+``make identity20`` runs the stability bench over die seeds 1 to 20. For each die it simulates the 128 pairs, the
+amplifier's offset, the ladder's step and the sampled noise at nine conditions: the five corners and the tt process
+at 0.9 and 1.32 V, each at -20 and 85 C. On these figures the model enrolls the die at tt 16 times with seeded
+noise (a noisy balance, then the mask), runs 16 seeded noisy balances at every condition, and takes each kept
+bit's majority error at every T that a balance reached, from Q(margin / sigma_n) per read and the binomial majority
+of N. The sweep over M from 1 to 15 and odd N from 1 to 31 then picks the setting that keeps the most bits while
+every kept bit of every die and enrollment stays under 1e-6 at every condition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 22 22 32
+
+   * - N
+     - least M
+     - kept, median of 20 dies
+     - kept, least die
+     - worst majority error of a kept bit
+   * - 1
+     - 9
+     - 0.121
+     - 0.055
+     - 1.6e-7
+   * - 5
+     - 6
+     - 0.277
+     - 0.227
+     - 9.3e-10
+   * - 9
+     - 5
+     - 0.367
+     - 0.297
+     - 2.0e-12
+   * - 11
+     - 4
+     - 0.469
+     - 0.383
+     - 3.2e-8
+   * - 15
+     - 4
+     - 0.469
+     - 0.391
+     - 1.8e-10
+   * - 31
+     - 3
+     - 0.586
+     - 0.523
+     - 5.0e-10
+
+The recommended setting is M = 3 and N = 31, which keeps a median of 58.6 % of the bits (52.3 % on the least die)
+with a worst majority error of 5.0e-10 (die 14 at 0.9 V and 85 C). It holds by a narrow margin. About 1 % of the
+enrollments end their balance a code low, and die 19 then keeps a bit near T+3 whose single read at 0.9 V and 85 C
+errs with a chance of 0.15, so at N = 29 that enrollment reaches 5.0e-6. A system that can spend fewer bits should
+use M = 4 with N of 15 or more (46.9 % kept, 39.1 % on the least die, 1.8e-10), which no enrollment of the 20 dies
+brings near the target.
+
+.. figure:: plots/identity.png
+
+   Share of bits kept (median and least die) and worst majority error of a kept bit against M for N of 1, 5, 9, 15
+   and 31, 20 dies of ``make identity20`` on commit 41f14ac, nine conditions, 16 enrollments each.
+
+At M = 3 and N = 31, over the 20 dies and nine conditions:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - kept bits, median (least die, least of its 16 enrollments)
+     - 58.6 % (52.3 %, 49.2 %)
+   * - kept bits whose majority at any condition differs from the enrolled value
+     - none on any die
+   * - worst majority error of a kept bit
+     - 5.0e-10
+   * - ones share of the kept identity
+     - 0.502 mean, 0.408 to 0.595
+   * - inter-die Hamming distance of the kept identities, 190 pairs, over bits kept on both dies
+     - 0.496 mean, 0.289 to 0.700
+   * - T in use against T enrolled, over every noisy balance
+     - -2 to +3 codes
+   * - T enrolled over the dies
+     - -5 to +5
+
+The intra-die Hamming distance against the enrolled identity, mean over the 20 dies with the worst die in
+parentheses, compares the voted read at the balanced T with a single read of all 128 bits at a static T set at tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Condition
+     - with helper data, expected
+     - single read at static T
+   * - tt
+     - 5e-34 (9e-33)
+     - 0.067 (0.090)
+   * - ss_cold
+     - 5e-25 (1e-23)
+     - 0.104 (0.172)
+   * - ff_hot
+     - 8e-33 (2e-31)
+     - 0.078 (0.105)
+   * - fs_cold
+     - 9e-24 (2e-22)
+     - 0.090 (0.151)
+   * - sf_hot
+     - 1e-33 (2e-32)
+     - 0.073 (0.097)
+   * - tt, 0.9 V, -20 C
+     - 1e-23 (2e-22)
+     - 0.089 (0.148)
+   * - tt, 0.9 V, 85 C
+     - 6e-19 (1e-17)
+     - 0.089 (0.142)
+   * - tt, 1.32 V, -20 C
+     - 3e-48 (5e-47)
+     - 0.063 (0.088)
+   * - tt, 1.32 V, 85 C
+     - 3e-35 (6e-34)
+     - 0.071 (0.093)
+
+The figures are the model's, with the sampled noise of the Noise section and the latch estimate that the
+measured S-curve stays under. They come from ``make identity20`` on commit 41f14ac. In CI the stability bench
+runs die 1 at the same setting, and its rows are identity_changed_bits (0 of 128, at most 0), identity_worst_error
+(6.1e-17, at most 1e-6) and the stretch row identity_kept_share (0.617, at least 0.5).
+
+Use in the SoC
+~~~~~~~~~~~~~~
+
+- Enroll once on the tester at 1.2 V and room temperature with mode 2, M = 3 and N = 31, and store the dark mask
+  and T in the SoC's non-volatile memory under that memory's error correction and a CRC. One flipped mask bit turns
+  a dark bit into a kept bit whose read errs with a chance near one half.
+- Refuse a mask that keeps fewer than 63 bits (49.2 % of 128, the least of the model's 320 enrollments).
+- In use, run mode 3 with static_trim low and drop the dark bits. The kept bits are the identity, and the die is
+  recognised by it.
+- Use T only to notice a balance at the ladder's end (range high). T does not identify the die. The offset does
+  not scale with vdd, so T moves with supply and temperature, by -2 to +3 codes against the enrolled T on the
+  model's dies, and the enrolled T of different dies ranges over -5 to +5.
+- identify with static_trim set reads at trim_in, the static trim of the specification, and is meant for test.
+  A static T loses bits where the offset drifts most between conditions.
 
 Layout
 ------

@@ -173,6 +173,65 @@ Review of the remaining plan
      - stability bench (0.898 for die seed 1), ``make stability20`` (median 0.836, 4 of 20 dies at 0.9 or
        more), recorded in the datasheet; pending as ``stability_stretch``
 
+Review of the helper data
+-------------------------
+
+A third review read the plan's sections on the helper data and on the drawn tile, array and ladder against the
+built project, with a short draw of 16 synthetic dies. Its finding on the drawn blocks (R16) belongs to the next
+item of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Near the median the ones count rises by 8 to 11 a code and spreads by 2 to 2.5 counts from noise, so a
+       balance ends a code off in about a quarter of passes, and one code toward the worst kept bit takes M = 4,
+       N = 9 from 6e-10 to 1.3e-4.
+     - likely miss of the 1e-6 target
+     - A probe whose count lies within 8 of 64 is read again with every bit N times and its majorities
+       decide. The model enrolls and balances with the count's noise and the rounding to a code (16 seeded
+       enrollments and 16 seeded balances at each of nine conditions) before a setting is recommended.
+     - stability bench (identity_changed_bits 0, identity_worst_error 6.1e-17 on die 1); ``make identity20``
+       (M = 3, N = 31, worst 5.0e-10 over 20 dies); seqbench's die with its median 0.2 of a code from a
+       boundary, with noise, T exact
+   * - R15
+     - A balance that ends on the lowest code with 64 ones lies 0 to 1 step above the median, while the trim
+       bench rounds to the nearest code, and 2 to 3 % of dies would leave the 1 mV window.
+     - margin on trimmed_offset
+     - The balance ends on the code of its last bracket whose count is nearer 64, a tie going to the smaller
+       magnitude.
+     - seqbench's dies with the median at 0.4 and 0.6 of a step. The die at 0.4 ends on the nearest code. On
+       the die at 4.60 codes the counts are 58 and 72, so the rule ends on code 4, not 5, because the flip
+       points are not spread evenly within the code. The bench prints it as ``nearest_misses`` (1), and
+       signoff/pending lists it as ``balance_nearest_code``.
+   * - R16
+     - Capacitance-only extraction cannot see the ladder's tap-path resistance, and a single-row tile cannot
+       mirror.
+     - likely miss of the ladder steps on silicon
+     - Drawn tile, array and ladder, each path measured on the GDS.
+     - the next item of the plan; pending as ``drawn_blocks``
+   * - R17
+     - T moves by half a code per mV of offset drift, so a window wide enough for one die accepts most others,
+       and one flipped mask bit keeps a bit that errs half the time.
+     - likely miss in the SoC's use
+     - T only flags a balance at the ladder's end, the helper data sits under the memory's error correction
+       and a CRC, a mask with fewer than 63 kept bits is refused, and the die is recognised by its identity.
+     - the datasheet's Helper data section, with the model's T movement of -2 to +3 codes over nine
+       conditions and an enrolled T of -5 to +5 over 20 dies
+   * - R18
+     - The built design took 140 to 173 CPU-min against 150, and an S-curve at every condition would add about
+       28 CPU-min.
+     - blocks the CPU budget
+     - CI runs a short S-curve at tt (1.5 CPU-min), the full one at every corner is ``make scurve``, and the
+       stability bench's nine conditions add about 0.5 CPU-min.
+     - Sign-off run times, from the final clean-clone run
+
 Settling against leakage
 ------------------------
 

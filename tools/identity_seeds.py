@@ -24,6 +24,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
 
 import ngspice  # noqa: E402
 import stability  # noqa: E402
+import stability_seeds  # noqa: E402
 from model import equations, helper  # noqa: E402
 
 FOLDER = ROOT / "build" / "identity"
@@ -315,6 +316,11 @@ def main():
         store.write_text(json.dumps({"dies": figures}) + "\n")
     dies = {seed: check_die(data, seed, expected) for seed, data in zip(seeds, figures)}
 
+    # the same bench's bit stability of each die, for the datasheet's stability plot
+    kept = {seed: stability_seeds.parse((FOLDER / f"seed_{seed}" / "stability.txt").read_text(), seed)
+            for seed in seeds}
+    stability_seeds.write(kept, FOLDER / "stability.csv")
+
     results, uses = sweep(dies, options.jobs)
     write_sweep(results, FOLDER / "sweep.csv")
     chosen = recommend(results)
@@ -328,5 +334,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RunError, subprocess.TimeoutExpired, OSError, ValueError, KeyError) as error:
+    except (RunError, stability_seeds.RunError, subprocess.TimeoutExpired, OSError, ValueError, KeyError) as error:
         sys.exit(f"identity_seeds: {error}")

@@ -87,11 +87,16 @@ def main():
     seeds = range(1, options.seeds + 1)
     with ThreadPoolExecutor(options.jobs) as pool:
         results = dict(zip(seeds, pool.map(lambda seed: run(seed, netlist, init), seeds)))
-    with open(FOLDER / "seeds.csv", "w") as out:
+    write(results, FOLDER / "seeds.csv")
+    print(table(results))
+
+
+def write(results, path):
+    """The table of the datasheet's stability plot, one die a line."""
+    with open(path, "w") as out:
         out.write("seed," + ",".join(FIGURES) + "\n")
         for seed, figures in sorted(results.items()):
             out.write(f"{seed}," + ",".join(f"{figures[name]:g}" for name in FIGURES) + "\n")
-    print(table(results))
 
 
 if __name__ == "__main__":
