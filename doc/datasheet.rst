@@ -944,9 +944,14 @@ Not verified
   the stock flow but not simulated with its extracted parasitics.
 - The whole path reads on transistors at every corner, but only 16 reads a corner and at one die of mismatch.
   ``make die`` reads all 128 bits of one die at tt only.
-- Noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so
-  no decision was simulated with noise, and the latch's share is a formula.
+- The sampled noise of the network is an estimate from .noise, because ngspice has no periodic noise analysis
+  and its devices are silent in transient. The latch's share is measured by the S-curve, but with sources sized
+  from small-signal densities and 252 decisions a corner, whose intervals do not exclude a noise up to 1.17 times
+  the estimate.
 - The ladder is judged without mismatch in sign-off, and with 30 samples at ss_cold and ff_hot in the long runs.
-- Bit stability is on the model, and the sequencer's bench uses a path model, not the transistors.
-- The energy per bit misses its stretch row of 400 fJ (863 fJ), and bit stability misses its stretch row.
+- Bit stability and the helper data are on the model. The sequencer's bench uses a path model whose reads have
+  Gaussian noise, not the transistors, and no pass was run through fl_top.
+- The balance ends on the code whose count is nearer 64, which on one bench die with its median at 4.60 codes is
+  code 4 and not the nearest code 5 (a listed miss of the bench).
+- The energy per bit misses its stretch row of 400 fJ, and bit stability misses its stretch row.
 - The TopMetal2 spacing rule has nothing to measure on fl_sa, which has no TopMetal2.

@@ -11,7 +11,6 @@ python3 tools/identity_seeds.py [--seeds 20] [--jobs 3] [--stored]
 import argparse
 import json
 import math
-import os
 import statistics
 import subprocess
 import sys
@@ -22,13 +21,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
 
-import ngspice  # noqa: E402
 import stability  # noqa: E402
 import stability_seeds  # noqa: E402
 from model import equations, helper  # noqa: E402
 
 FOLDER = ROOT / "build" / "identity"
-CONFIG = ROOT / "signoff" / "ferlatch.toml"
 MARGINS = range(1, 16)
 VOTES = range(1, helper.MOST_VOTES + 1, 2)
 PLOTTED = (1, 5, 9, 15, 31)
@@ -39,38 +36,16 @@ PRINTED = ("identity_kept_share", "identity_changed_bits", "identity_worst_error
            "identity_votes")
 
 
-class RunError(RuntimeError):
-    pass
+RunError = stability_seeds.RunError
 
 
 def names():
     return list(stability.conditions(stability.corners()))
 
 
-def prepared():
-    """(netlist, spice init folder) that signoff wrote for the bench at tt."""
-    out = FOLDER / "signoff"
-    done = subprocess.run(["signoff", "sim", str(CONFIG), "stability", "--corner", "tt", "--out", str(out)],
-                          cwd=ROOT, capture_output=True, text=True)
-    (FOLDER / "signoff.log").write_text(done.stdout + done.stderr)
-    # a missed row exits non-zero and still leaves the netlist, and every seed's own run is checked below
-    netlists = sorted(out.glob("spec/stability/*/cells.spice"))
-    if len(netlists) != 1 or not (out / "spice").is_dir():
-        raise RunError(f"expected one netlist and a spice folder under {out}, found {netlists}; "
-                       f"see {FOLDER / 'signoff.log'}")
-    return netlists[0], out / "spice"
-
-
 def parse(text, seed):
     """The bench's printed helper-data figures of one seed; a missing or garbled one fails."""
-    found = {name: values[-1] for name, values in ngspice.figures(text).items()}
-    try:
-        figures = {name: found[name] for name in PRINTED}
-    except KeyError as missing:
-        raise RunError(f"seed {seed} printed no {missing}") from None
-    if found.get("seed") != seed:
-        raise RunError(f"seed {seed} ran as {found.get('seed')}")
-    return figures
+    return stability_seeds.parse(text, seed, PRINTED)
 
 
 def number(entry, key, where, positive=False):
@@ -114,17 +89,8 @@ def parse_die(text, seed, expected):
 
 
 def run(seed, netlist, init, expected):
-    folder = FOLDER / f"seed_{seed}"
-    folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_NETLIST=str(netlist),
-                       SPICE_USERINIT_DIR=str(init), STABILITY_SEED=str(seed))
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "stability.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=1800)
-    (folder / "stability.txt").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RunError(f"seed {seed}: {done.stderr.strip()[-300:]}")
-    parse(done.stdout, seed)
-    text = (folder / "identity.json").read_text()
+    parse(stability_seeds.bench(seed, netlist, init, FOLDER), seed)
+    text = (FOLDER / f"seed_{seed}" / "identity.json").read_text()
     parse_die(text, seed, expected)
     return json.loads(text)
 
@@ -310,7 +276,7 @@ def main():
             raise RunError(f"{store} holds no seeds {missing}")
         figures = [stored[seed] for seed in seeds]
     else:
-        netlist, init = prepared()
+        netlist, init = stability_seeds.prepared(FOLDER)
         with ThreadPoolExecutor(options.jobs) as pool:
             figures = list(pool.map(lambda seed: run(seed, netlist, init, expected), seeds))
         store.write_text(json.dumps({"dies": figures}) + "\n")
@@ -334,5 +300,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RunError, stability_seeds.RunError, subprocess.TimeoutExpired, OSError, ValueError, KeyError) as error:
+    except (RunError, subprocess.TimeoutExpired, OSError, ValueError, KeyError) as error:
         sys.exit(f"identity_seeds: {error}")

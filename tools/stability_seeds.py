@@ -23,25 +23,25 @@ class RunError(RuntimeError):
     pass
 
 
-def prepared():
+def prepared(folder=FOLDER):
     """(netlist, spice init folder) that signoff wrote for the bench at tt."""
-    out = FOLDER / "signoff"
-    done = subprocess.run(["signoff", "sim", str(CONFIG), "stability", "--out", str(out)], cwd=ROOT,
-                          capture_output=True, text=True)
-    (FOLDER / "signoff.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RunError(f"signoff sim stability failed, see {FOLDER / 'signoff.log'}")
+    out = folder / "signoff"
+    done = subprocess.run(["signoff", "sim", str(CONFIG), "stability", "--corner", "tt", "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    (folder / "signoff.log").write_text(done.stdout + done.stderr)
+    # a missed stretch row exits non-zero and still leaves the netlist, and every seed's own run is checked
     netlists = sorted(out.glob("spec/stability/*/cells.spice"))
     if len(netlists) != 1 or not (out / "spice").is_dir():
-        raise RunError(f"expected one netlist and a spice folder under {out}, found {netlists}")
+        raise RunError(f"expected one netlist and a spice folder under {out}, found {netlists}; "
+                       f"see {folder / 'signoff.log'}")
     return netlists[0], out / "spice"
 
 
-def parse(text, seed):
+def parse(text, seed, names=FIGURES):
     """The bench's figures of one seed; a missing or garbled one fails."""
     found = {name: values[-1] for name, values in ngspice.figures(text).items()}
     try:
-        figures = {name: found[name] for name in FIGURES}
+        figures = {name: found[name] for name in names}
     except KeyError as missing:
         raise RunError(f"seed {seed} printed no {missing}") from None
     if found.get("seed") != seed:
@@ -49,8 +49,9 @@ def parse(text, seed):
     return figures
 
 
-def run(seed, netlist, init):
-    folder = FOLDER / f"seed_{seed}"
+def bench(seed, netlist, init, folder=FOLDER):
+    """The stability bench's output for one seed, run in its own folder, which also keeps it."""
+    folder = folder / f"seed_{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_NETLIST=str(netlist),
                        SPICE_USERINIT_DIR=str(init), STABILITY_SEED=str(seed))
@@ -59,7 +60,11 @@ def run(seed, netlist, init):
     (folder / "stability.txt").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RunError(f"seed {seed}: {done.stderr.strip()[-300:]}")
-    return parse(done.stdout, seed)
+    return done.stdout
+
+
+def run(seed, netlist, init):
+    return parse(bench(seed, netlist, init), seed)
 
 
 def table(results):

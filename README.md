@@ -19,8 +19,9 @@ skews one side of the pair to trim the amplifier's offset and to find each bit's
 ## Operation
 
 A read takes one CLK period of 100 ns. ROW, COL and TRIM change just after CLK rises. A DIS pulse of 3 to
-6 ns first clears both latch nodes, then the input gates conduct for the rest of the high phase, and each latch
-node follows its bitline through the column mux. When CLK falls the gates turn off, and SE rises 0.5 to 1.8 ns
+6 ns first clears both latch nodes. It rises with the clock, before SE has fallen, and SE falls over 1 to 2 ns,
+so that the low latch node is held near vss and is not pulled below it through the latch PMOS. The input gates
+then conduct for the rest of the high phase, and each latch node follows its bitline through the column mux. When CLK falls the gates turn off, and SE rises 0.5 to 1.8 ns
 later. The cross-coupled pair regenerates from SE, and identical inverters pass the decision to a NAND latch,
 which holds Q and QB until the next decision resolves, 50 to 55 ns after the next CLK rise.
 The DIS and SE timings come from transients of fl_phase and fl_sa on the sense amplifier fixture at tt,
@@ -55,18 +56,29 @@ T s + O. The read error of a bit in use is Q(abs(F - T s) / sigma_n), where sigm
 of the sampling network plus the latch's own share. The model takes every parameter from simulations of the
 same corner and sample in the bench that uses it, and the datasheet gives its equations and figures.
 
-## Sequencer
+## Sequencer and helper data
 
-fl_seq (logic/fl_seq.sv) runs the tester's margin sweep on fl_top's pins, one read per CLK period. It reads each
-bit at code 0, then steps outward on each polarity (+1 to +31, then -1 to -31) to the first code whose read
-differs, and reports the bit's value, its flip code in sign and magnitude (minus zero for none in range) and
-whether it flipped on both sides, through a narrow port with a valid strobe. The datasheet gives the ports.
+fl_seq (logic/fl_seq.sv) runs four passes on fl_top's pins, one read per CLK period, chosen by its mode pins.
+The margin sweep reads each bit at code 0, then steps outward on each polarity (+1 to +31, then -1 to -31) to the
+first code whose read differs, and reports the bit's value, its flip code in sign and magnitude (minus zero for
+none in range) and whether it flipped on both sides, through a narrow port with a valid strobe.
+
+The other three passes make the identity one that a SoC can trust, because on the model a single read at a
+static trim differs from the tt read in 8 to 13 of 128 bits on average over the nine conditions of 20 dies, and in
+up to 22 on the worst die. The balance finds the
+die's median flip code T by a binary search for 64 ones, reading a probe again N times per bit where its count
+lies within 8 of 64. The mask, run once at enrollment, reads every bit N times at T+M and at T-M and marks it
+dark where the two majorities differ. Identify balances at the present condition and returns each bit's
+majority of N reads at T. The SoC stores the dark mask and T, drops the dark bits and recognises the die by the
+kept ones. At the recommended M = 3 and N = 31 the model keeps 58.6 % of the bits (52.3 % on the least of 20
+dies) with every kept bit's majority error under 5e-10 at nine conditions, and identify takes at most 1.27 ms
+at 10 MHz. The datasheet gives the ports, the timing and the application note.
 
 ## Verification
 
 | Bench | Kind | Rows |
 |---|---|---|
-| read | deck on fl_top, 16 reads over every row and column at TRIM of +-24 | read_pattern_typical, read_pattern, read_current |
+| read | deck on fl_top, 16 reads over every row and column at TRIM of +-24 | read_pattern_typical, read_pattern, read_current, latch_node_low |
 | cellpair | deck, one pair through the column mux on the reduced path | cell_pair_sigma |
 | saoffset | command, fl_sa behind fl_colmux, searched after a 1 and after a 0 | sa_offset_sigma, sa_previous_decision, sa_offset_sigma_sf_cold |
 | saresolve, sadelay, saenergy | decks on the same fixture | sa_resolve_10mv, se_to_valid, sa_energy |
@@ -74,10 +86,11 @@ whether it flipped on both sides, through a narrow port with a valid strobe. The
 | trim | command on the reduced path with a stand-in pair of 81 times the device area | trimmed_offset, trimmed_offset_sf_cold |
 | kitrules | command, tools/kit_rules.py on the drawn fl_sa | lu_b_distance, m1_wide_space, m2_m5_wide_space, wide10_space |
 | model | command, agreement of the model with the transistors on the reduced path, one session a sample | model_flip_mean, model_flip_sigma |
-| stability | command, 128 pairs, the amplifier, the ladder and .noise at all five corners in one run | bit_stability |
-| seqbench | command, fl_seq in Icarus against a path model whose flip points come from the Python model | sequencer_bench |
+| stability | command, 128 pairs, the amplifier, the ladder and .noise at nine conditions in one run, the helper data on the model | bit_stability, identity_changed_bits, identity_worst_error, identity_kept_share |
+| scurve | command, 100 decisions of the extracted fl_sa with seeded noise sources at its latch devices, fitted to a Gaussian | latch_noise_under_estimate |
+| seqbench | command, every pass of fl_seq in Icarus against a path model whose flip points come from the Python model, with seeded read noise | sequencer_bench |
 | seqreset | command, fl_seq in Icarus, every output after reset | sequencer_reset |
-| seqflow | command, fl_seq through the kit's stock OpenROAD flow, slow and fast corners, 5 % derate | sequencer_setup_slack, sequencer_hold_slack, sequencer_route_violations |
+| seqflow | command, fl_seq through the kit's stock OpenROAD flow, slow and fast corners, 5 % derate, with its cell count and utilisation | sequencer_setup_slack, sequencer_hold_slack, sequencer_route_violations |
 | saflip | command, the extracted fl_sa driven at its own pins (signoff/sa.toml) | sa_drawn_flip |
 | sabalance | command, la against lb in the extracted netlist (signoff/sa.toml) | sa_balance_total, sa_balance_se, sa_balance_samp, sa_balance_sampb, sa_balance_dis |
 
@@ -179,8 +192,10 @@ Longer runs stay outside CI, and their results are recorded in the documents nam
 |---|---|---|
 | `make crossings` | each block's shortest bench at the crossings of the ranges | Corner crossings |
 | `make longruns` | saoffset and trim with 300 samples, cellpair with 300 and the ladder with 30 (also one at a time: `make saoffset300` and so on) | Long statistical runs |
-| `make stability20` | the stability bench over 20 dies | the datasheet |
-| `make plots` | the datasheet's plots from the last sign-off run and the 20 dies | the datasheet |
+| `make stability20` | the stability bench over 20 dies, bit stability only | the datasheet (earlier runs) |
+| `make identity20` | the stability bench over 20 dies, then the helper data's sweep of M and N and the recommended setting | the datasheet |
+| `make scurve` | the latch-noise S-curve with 252 decisions at each of the five corners | the datasheet |
+| `make plots` | the datasheet's plots from the last sign-off run and the 20 dies of `make identity20` | the datasheet |
 | `make picture` | the layout picture from the GDS | this page |
 
 The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`,
