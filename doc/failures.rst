@@ -164,6 +164,15 @@ at tt, ss_cold and ff_hot, with inputs of +1 and -1 mV and no mismatch.
        tt, -0.13 V at ff_hot, -0.12 V at sf_hot and -0.07 V at ss_cold and fs_cold, 841 fJ per bit at tt (863 before)
        and an SE to valid delay of 4.14 ns at ss_cold (4.15 before). DIS with the clock alone, on the old
        driver, left -0.30 to -0.38 V.
+   * - die read
+     - After the SE driver changed, ``make die`` stopped at the operating point of pair (8, 4) of seed 7 (gmin
+       stepping, source stepping and the transient operating point all failed, ``trouble with node clk``).
+     - The die read's deck kept the plain Newton attempt and small gmin steps, which the other benches had
+       dropped. With the new fl_phase that attempt led the solver away at this address, while the old
+       fl_phase converged in 269 iterations.
+     - The die read skips the plain attempt and takes gmin steps of 100 (noopiter, gminfactor=100), as the
+       decision benches do. The same operating point then converged in 317 iterations to the same difference
+       within 0.05 uV.
    * - fl_sa layout
      - The extracted cell flipped at +0.3 to +0.4 mV where the schematic flips at 0.
      - The first NMOS rows shared la and lb drain strips between devices. The extraction gave a shared

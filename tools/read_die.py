@@ -38,8 +38,10 @@ SA = "xtop.xsa"
 INPUTS = ("xtop.ina", "xtop.inb")
 SE = "xtop.se"
 
-# trapezoidal steps at reltol=1e-4; a decision whose step collapses is read again with gear
-OPTIONS = ".options klu reltol=1e-4 method=trap"
+# trapezoidal steps at reltol=1e-4; a decision whose step collapses is read again with gear. The operating
+# points skip the plain Newton attempt and take large gmin steps, because with the plain attempt the
+# operating point of pair (8, 4) of seed 7 failed after the SE driver changed.
+OPTIONS = ".options klu reltol=1e-4 method=trap noopiter gminfactor=100"
 
 STEP_CODE = 8
 OFFSET_STEP_MV = 4.0
