@@ -171,8 +171,8 @@ at tt, ss_cold and ff_hot, with inputs of +1 and -1 mV and no mismatch.
        dropped. With the new fl_phase that attempt led the solver away at this address, while the old
        fl_phase converged in 269 iterations.
      - The die read skips the plain attempt and takes gmin steps of 100 (noopiter, gminfactor=100), as the
-       decision benches do. The same operating point then converged in 317 iterations to the same difference
-       within 0.05 uV.
+       decision benches do. The same operating point then converged in 317 iterations, to the difference that
+       the old fl_phase gave within 0.05 uV.
    * - fl_sa layout
      - The extracted cell flipped at +0.3 to +0.4 mV where the schematic flips at 0.
      - The first NMOS rows shared la and lb drain strips between devices. The extraction gave a shared
