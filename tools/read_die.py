@@ -254,6 +254,7 @@ def measure(text, folder, timeout):
 def sampled_noise(seed, vdd, folder):
     """sigma_n in mV, the model's: .noise of the sampling network with the die's seed, as the stability bench
     runs it, and the latch's estimate."""
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     head, netlist = folder / "header.spice", folder / "cells.spice"
     head.write_text("\n".join([*header(seed), f".temp {TEMP_C}", f".param vdd={vdd:g}", ""]))
