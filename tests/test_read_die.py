@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 import decision
@@ -284,3 +286,10 @@ def test_helper_report_counts_kept_bits_read_against_their_enrolled_value():
     assert lines[2].endswith(f"{len(kept)} of 128 bits kept, dark bits 0")
     assert lines[3].endswith("1 kept bits read against their enrolled value")
     assert read_die.helper_report([None] * 128, enrollment, measured, 1e-3, 2, 5)[-1].startswith("helper data not")
+
+
+def test_sampled_noise_runs_from_a_relative_folder_and_is_the_model_estimate(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    sigma = read_die.sampled_noise(7, VDD, Path("noise"))
+    # the latch's estimate alone is 0.45 mV at 27 C, and the network adds about 0.27 mV in quadrature
+    assert 0.47 < sigma < 0.65
