@@ -181,15 +181,10 @@ def deck(header, netlist, parts, table, supply):
 def transient(session, label, stop_ns, seed):
     """One decision, the sign of the latch split at stop_ns, or None where it has not parted by half the
     supply."""
-    lines = [f"setseed {seed}", f"tran 0.1n {stop_ns + 0.1:g}n 0 {MAX_STEP_NS:g}n",
-             f"let half_{label} = v(vdd)[0] / 2",
-             f"meas tran se_{label} when v(se)=$&half_{label} rise=1",
-             f"let split_{label} = 1000 * (v(xsa.la) - v(xsa.lb))",
-             f"meas tran end_{label} find split_{label} at={stop_ns:g}n"]
-    for index, delay in enumerate(SOFT_NS):
-        lines += [f"let soft_at_{label}_{index} = se_{label} + {delay:g}e-9",
-                  f"meas tran soft_{label}_{index} find split_{label} at=$&soft_at_{label}_{index}"]
-    lines += [f"let supply_{label} = v(vdd)[0]", f"print supply_{label}"]
+    lines = [f"setseed {seed}", f"tran 0.1n {stop_ns + 0.1:g}n 0 {MAX_STEP_NS:g}n"]
+    lines += decision.split_lines(label, delays=SOFT_NS)
+    lines += [f"meas tran end_{label} find split_{label} at={stop_ns:g}n",
+              f"let supply_{label} = v(vdd)[0]", f"print supply_{label}"]
     figures = session.figures(session.command("\n".join(lines)))
     split = decision.figure(figures, f"end_{label}")
     supply = decision.figure(figures, f"supply_{label}")
@@ -197,7 +192,7 @@ def transient(session, label, stop_ns, seed):
         raise ngspice.SimulationError(f"supply reads {supply:g} V")
     if abs(split) < 500 * supply:
         return None
-    soft = tuple(decision.figure(figures, f"soft_{label}_{index}") for index in range(len(SOFT_NS)))
+    soft = decision.soft_figures(figures, label, SOFT_NS)
     return Reading(split > 0, split, soft, 1e9 * decision.figure(figures, f"se_{label}"))
 
 

@@ -71,21 +71,28 @@ def read(session, label, stop_ns, max_step_ns, instance="xsa", fallback=None, se
         session.command(f"option {fallback[1]}")
 
 
+def split_lines(label, instance="xsa", se="se", delays=SOFT_NS):
+    """Measures of se's rise (se_LABEL) and of the latch split in mV at each delay after it (soft_LABEL_I)."""
+    lines = [f"let half_{label} = v(vdd)[0] / 2",
+             f"meas tran se_{label} when v({se})=$&half_{label} rise=1",
+             f"let split_{label} = 1000 * (v({instance}.la) - v({instance}.lb))"]
+    for index, delay in enumerate(delays):
+        lines += [f"let soft_at_{label}_{index} = se_{label} + {delay:g}e-9",
+                  f"meas tran soft_{label}_{index} find split_{label} at=$&soft_at_{label}_{index}"]
+    return lines
+
+
+def soft_figures(figures, label, delays=SOFT_NS):
+    return tuple(figure(figures, f"soft_{label}_{index}") for index in range(len(delays)))
+
+
 def transient(session, label, stop_ns, max_step_ns, instance="xsa", se="se", inputs=("ina", "inb")):
     at = f"at={stop_ns}n"
     lines = [f"tran 0.1n {stop_ns}n 0 {max_step_ns}n",
              f"meas tran q_{label} find v(q) {at}", f"meas tran qb_{label} find v(qb) {at}",
-             f"meas tran vdd_{label} find v(vdd) {at}",
-             f"let half_{label} = v(vdd)[0] / 2",
-             f"meas tran se_{label} when v({se})=$&half_{label} rise=1",
-             f"let split_{label} = 1000 * (v({instance}.la) - v({instance}.lb))"]
-    for index, delay in enumerate(SOFT_NS):
-        lines += [f"let soft_at_{label}_{index} = se_{label} + {delay:g}e-9",
-                  f"meas tran soft_{label}_{index} find split_{label} at=$&soft_at_{label}_{index}"]
-    lines += [
-             f"let input_{label} = 1000 * (v({inputs[0]})[0] - v({inputs[1]})[0])",
-             f"print input_{label}"]
+             f"meas tran vdd_{label} find v(vdd) {at}"]
+    lines += split_lines(label, instance, se)
+    lines += [f"let input_{label} = 1000 * (v({inputs[0]})[0] - v({inputs[1]})[0])", f"print input_{label}"]
     figures = session.figures(session.command("\n".join(lines)))
     high = decision(figures, f"q_{label}", f"qb_{label}", f"vdd_{label}")
-    soft = tuple(figure(figures, f"soft_{label}_{index}") for index in range(len(SOFT_NS)))
-    return Reading(high, soft, figure(figures, f"input_{label}"))
+    return Reading(high, soft_figures(figures, label), figure(figures, f"input_{label}"))
