@@ -221,3 +221,62 @@ Trapezoidal steps moved saoffset's flip points by under 0.02 mV from gear at rel
 seeds, while reltol 1e-3 moved them by up to 0.25 mV. In 3 of 300 trim samples at ss_cold the trapezoidal
 step collapsed just as the latch resolved, so a decision that fails so is read again with gear steps, and the
 benches print how often (``retried``).
+
+Faster operating points in the trim bench
+-----------------------------------------
+
+One trim sample at tt, 0.9 V takes about 16.4 s of CPU for nine simulations (``signoff sim`` of 8 samples at tt
+and at ss_cold, 16.4 and 18.6 s a sample): about 1.1 s to read the deck, 0.8 s for the reset when the held
+decision switches to 0, 0.4 to 0.5 s for each of three operating points and 1.4 to 1.7 s for each of seven
+decisions, of which 0.56 s is the decision's own operating point. Matrix load takes 86 % of an operating point's
+time. Every operating point is found by gmin stepping from zero, and about 190 of its 216 Newton iterations go
+to the first steps. The trials below, each on one operating point or decision of the same sample, gave no
+saving that keeps the figures within 0.02 mV, so the bench is unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Trial, tt, one operating point or decision
+     - Newton iterations
+     - CPU
+   * - operating point as run (noopiter, gminfactor 100)
+     - 216
+     - 0.4 to 0.6 s
+   * - gminfactor 30, 300 or 500
+     - 242, 218, 311
+     - no gain
+   * - gminsteps 2, 3 or 5 with noopiter, or gminfactor 1000
+     - gmin stepping fails (singular matrix)
+     -
+   * - itl2 15, 25 or 100
+     - 352, 221, 209
+     - no gain
+   * - reltol 1e-3, or vntol 1e-5
+     - 213, 214
+     - no gain
+   * - gshunt 1e-12, with and without noopiter
+     - 316, 215
+     - no gain
+   * - optran (10 ps to 1 ns, 100 ps to 10 ns, 1 ns to 1 us)
+     - fails (singular matrix on ladder resistor nodes)
+     -
+   * - optran 100 ps to 10 ns, or 1 ns to 1 us, with gshunt 1e-12
+     - 346
+     - 1.0 s
+   * - nodesets on every node from a solved point, same setting
+     - 5
+     - 0.05 s
+   * - the same nodesets at another code, the moved nodes left out
+     - 320
+     - 1.2 s
+   * - decision ending at 6, 8, 10 or 15 ns
+     - 666, 680, 684, 699
+     - under 5 % saving
+
+Nodesets would help only at the setting they were taken at. At another code the ladder's decoder and trim-pin
+nodes move by up to the supply, and the first Newton attempt fails even with those nodes left out. Nodesets can
+be changed only through a reset, which costs more (0.8 s) than an operating point, and KLU refuses them on the
+thermal nodes of the r3_cmc resistors and on nodes that join resistors only. A decision's time points lie where
+the clock, the phase generator and the latch switch, so a shorter window saves little. The remaining levers
+change the search and with it the final bracket, which moves a residual by up to 0.05 mV.
