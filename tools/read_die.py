@@ -305,7 +305,7 @@ def report(seed, rows, values, model, measured, code, noise_mv):
     supply = measured["supply"]
     lines = [f"die seed {seed}, tt, {supply:g} V, 27 C",
              f"offset O {offset:+.3f} mV, step s {step:.4f} mV per code (vdd/1800 is {1000 * supply / 1800:.4f}), "
-             f"trim code T {code:+d} (median flip code), T s {code * step:+.3f} mV",
+             f"trim code T {code:+d} (the balance on the model, the median flip code rounded), T s {code * step:+.3f} mV",
              f"noise {noise_mv:.3f} mV rms, the model's estimate (.noise of the sampling network with the "
              f"latch's share)", ""]
     lines.append(" row  col  bit     D mV     F mV  F-Ts mV   read error  read  model")
