@@ -179,16 +179,17 @@ Two commands set up and run everything from a clone:
 | `make die` | reads all 128 identity bits of one sample die (mismatch seed 7) through fl_top on the schematics at the typical corner, with TRIM at the code that the balance finds on the model from D and O measured on the same netlist and seed, and prints the identity in hex, the share of ones, each bit's margin and read error, and the die's helper data at the recommended M and N (T, the dark mask and the kept identity), in 26 min of wall time and 45 CPU-min with 3 workers, most of it the 128 operating points of the one measuring session (`SEED=`, `JOBS=` and `ROWS=` choose others) |
 | `make test` | draws fl_sa, runs the unit tests, then `signoff run` whole on signoff/sa.toml and signoff/ferlatch.toml, the read path last |
 
-Seed 7 (`make die` on commit 75ced48, 25 min 58 s of wall time and 45.2 CPU-min with 3 workers) measures O of +1.408 mV and a step of 0.672 mV, balances at
-T = -1 and reads the identity c71243e99cddeae322eb3cbc9d841faf (bit row x 8 + col of weight 2^bit), 0.547 of the
-bits ones. The sampled noise is the model's, 0.538 mV rms from .noise of the sampling network and the latch's
-estimate. Two bits read against the model's sign(D + O + T s), both within 0.05 mV of the threshold, where a
-single read errs with a chance near one half. At M = 3 and N = 31 the helper data is T = -1 with the dark mask
-b0a1b60008c0839682e02a432ca95810, and the kept identity is 471241e9941d6861200b14bc910407af (dark bits 0),
-85 of 128 bits kept, every kept bit read at its enrolled value, the worst kept bit's majority error 2.3e-60.
+Seed 7 (`make die` on commit 75ced48, 25 min 58 s of wall time and 45.2 CPU-min with 3 workers) measures O of
++1.408 mV and a step of 0.672 mV, balances at T = -1 and reads the identity c71243e99cddeae322eb3cbc9d841faf
+(bit row x 8 + col of weight 2^bit), 0.547 of the bits ones. The sampled noise is the model's, 0.538 mV rms
+from .noise of the sampling network and the latch's estimate. Two bits read against the model's sign(D + O + T
+s), both within 0.05 mV of the threshold, where a single read errs with a chance near one half. At M = 3 and N
+= 31 the helper data is T = -1 with the dark mask b0a1b60008c0839682e02a432ca95810, and the kept identity is
+471241e9941d6861200b14bc910407af (dark bits 0), 85 of 128 bits kept, every kept bit read at its enrolled value,
+the worst kept bit's majority error 2.3e-60.
 
-`.ci/run` installs what the project uses and runs `make test`. Python packages come from
-requirements.txt into build/venv.
+`.ci/run` installs what the project uses, runs `make test` and prints signoff/pending at its end, whether the
+run passes or not. Python packages come from requirements.txt into build/venv.
 
 Longer runs stay outside CI, and their results are recorded in the documents named beside them:
 
