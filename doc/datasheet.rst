@@ -24,7 +24,8 @@ Block diagram
                                  +------------------------------+ blb[7:0]  +-----------+ inb  +-------+
     CLK -> fl_phase -> dis, samp, sampb, se ---------------------------------------------------------^
 
-    fl_seq (test): START, Q -> EN, ROW, COL, TRIM; BIT, VALUE, UNSTABLE, FLIP, VALID, DONE
+    fl_seq (test and use): START, MODE, MARGIN, VOTES, STATIC_TRIM, TRIM_IN, Q -> EN, ROW, COL, TRIM;
+                           BIT, VALUE, UNSTABLE, FLIP, DARK, RANGE, VALID, DONE
 
 Pins
 ----
@@ -72,7 +73,7 @@ A side's input by about vdd/1800 per code at the bitlines.
 
 .. figure:: plots/waveform.png
 
-   Two reads of the read bench at tt, 1.2 V and 27 C, clean-clone CI run of commit 18534ca.
+   Two reads of the read bench at tt, 1.2 V and 27 C, clean-clone CI run of commit bb508b7.
 
 Timing
 ~~~~~~
@@ -103,12 +104,13 @@ Timing
 Electrical characteristics
 --------------------------
 
-Every figure is the worst over the corners named, from the clean-clone CI run of commit 18534ca (``signoff run`` on
+Every figure is the worst over the corners named, from the clean-clone CI run of commit bb508b7 (``signoff run`` on
 both configurations), unless the row names another run. Supply and temperature are the corner's own unless the
 condition names them. The corners are tt (1.2 V, 27 C), ss_cold (0.9 V, -20 C, wcs passives), ff_hot (1.32 V, 85 C,
 bcs passives), fs_cold (0.9 V, -20 C) and sf_hot (1.32 V, 85 C). "Extracted" means the drawn fl_sa, extracted with
 capacitance only, with every other block on its schematic and estimated wire loads. Schematic figures of the drawn
-cell come from ``signoff sim --schematic`` of the same circuits before this landing's search changes.
+cell come from ``signoff sim --schematic`` of earlier versions, before the searches were aimed and before the SE
+driver changed, and are kept only as a comparison.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +133,7 @@ cell come from ``signoff sim --schematic`` of the same circuits before this land
    * - average supply current
      - 1.2 V, tt, 10 MHz
      - at most 100 uA
-     - 76.0 uA
+     - 75.8 uA
      - tt
      - transistors
      -
@@ -145,7 +147,7 @@ cell come from ``signoff sim --schematic`` of the same circuits before this land
    * - untrimmed offset sigma
      - 0.9 V, 30 samples
      - at most 4 mV
-     - 1.94 mV
+     - 1.80 mV
      - ff_hot
      - extracted
      - 2.32 mV
@@ -160,27 +162,27 @@ cell come from ``signoff sim --schematic`` of the same circuits before this land
      - 0.9 V, code found at the corner, 30 samples
      - at least 0.95
      - 0.967
-     - ff_hot, sf_hot
+     - ss_cold, ff_hot
      - extracted
      - 1 (ss_cold)
    * - SE to valid Q
      - 0.9 V, ss, -20 C, 1 mV input
      - at most 5 ns
-     - 4.15 ns
+     - 4.14 ns
      - ss_cold
      - extracted
      - 3.64 ns
    * - SE to valid Q, every corner
      - 1 mV input
      - at most 5 ns
-     - 4.15 ns (0.94 ns at ff_hot)
+     - 4.14 ns (0.93 ns at ff_hot)
      - ss_cold
      - extracted
      -
    * - energy per bit (stretch)
      - 1.2 V, tt, sense amplifier, gates, SE driver, discharge, buffers
      - at most 400 fJ
-     - 863 fJ, missed
+     - 841 fJ, missed
      - tt
      - extracted
      - 810 fJ
@@ -201,21 +203,21 @@ cell come from ``signoff sim --schematic`` of the same circuits before this land
    * - mean of model minus transistor flip point
      - 20 samples, bisected to 0.1 mV
      - within 0.5 mV
-     - 0.024 mV
-     - sf_hot
+     - 0.019 mV
+     - tt
      - model, extracted
      -
    * - sigma of model minus transistor flip point
      - 20 samples
      - at most 0.5 mV
-     - 0.039 mV
-     - tt
+     - 0.058 mV
+     - ff_hot
      - model, extracted
      -
    * - bits kept across corners (stretch)
      - die seed 1, trim set at tt
      - at least 0.9
-     - 0.898, missed
+     - 0.844, missed
      - all five
      - model
      -
@@ -223,14 +225,21 @@ cell come from ``signoff sim --schematic`` of the same circuits before this land
      - 0.9 V, every sample
      - within 0.3 mV
      - 0.15 mV
-     - fs_cold
+     - ff_hot
      - extracted
      -
    * - offset sigma and share within 1 mV after trim at sf, 0.9 V, -20 C
      - 30 samples
      - at most 4 mV, at least 0.95
-     - 1.56 mV, 1
+     - 1.53 mV, 0.967
      - sf, 0.9 V, -20 C
+     - extracted
+     -
+   * - lowest latch-node voltage
+     - whole path, 16 reads
+     - at least -0.2 V
+     - -0.127 V
+     - ff_hot
      - extracted
      -
    * - flip point of the drawn cell without mismatch
@@ -249,16 +258,18 @@ cell come from ``signoff sim --schematic`` of the same circuits before this land
      -
 
 The supply current is set at tt. The same bench prints 106 uA at ff_hot (1.32 V, 85 C), where no limit
-applies. The sequencer's rows are under Test mode.
+applies. The lowest latch-node voltage is -0.105 V at tt, -0.066 V at ss_cold, -0.075 V at fs_cold and -0.117 V
+at sf_hot. DIS rises with the clock and SE falls over 1 to 2 ns, so the low latch node stays near vss while SE
+falls. The sequencer's rows are under Test mode.
 
 .. figure:: plots/ladder.png
 
    The ladder's 62 steps over the 63 codes at each corner, as a share of vdd/1800, clean-clone CI run of
-   commit 18534ca.
+   commit bb508b7.
 
 .. figure:: plots/se_to_valid.png
 
-   SE to valid Q at each corner, extracted fl_sa, clean-clone CI run of commit 18534ca.
+   SE to valid Q at each corner, extracted fl_sa, clean-clone CI run of commit bb508b7.
 
 Model
 -----
@@ -313,59 +324,59 @@ leaves out: kickback into the cell's source impedance, charge injection and leak
      - largest error
    * - tt
      - 4.06 mV
-     - 2.20 mV
-     - 4.62 mV
-     - 4.48 mV
-     - 0.004 mV
-     - 0.039 mV
-     - 0.100 mV
+     - 1.73 mV
+     - 4.42 mV
+     - 4.27 mV
+     - 0.019 mV
+     - 0.029 mV
+     - 0.070 mV
    * - ss_cold
      - 3.03 mV
-     - 1.81 mV
-     - 3.53 mV
-     - 3.30 mV
-     - 0.006 mV
-     - 0.026 mV
-     - 0.100 mV
+     - 1.31 mV
+     - 3.31 mV
+     - 3.15 mV
+     - -0.006 mV
+     - 0.019 mV
+     - 0.056 mV
    * - ff_hot
      - 4.45 mV
-     - 2.46 mV
-     - 5.08 mV
-     - 4.95 mV
-     - 0.001 mV
-     - 0.038 mV
-     - 0.090 mV
+     - 1.93 mV
+     - 4.85 mV
+     - 4.73 mV
+     - -0.003 mV
+     - 0.058 mV
+     - 0.139 mV
    * - fs_cold
      - 3.03 mV
-     - 2.02 mV
-     - 3.65 mV
-     - 3.51 mV
-     - 0.000 mV
+     - 1.59 mV
+     - 3.42 mV
+     - 3.24 mV
      - 0.009 mV
-     - 0.019 mV
+     - 0.015 mV
+     - 0.044 mV
    * - sf_hot
      - 4.47 mV
-     - 2.29 mV
-     - 5.02 mV
-     - 4.87 mV
-     - 0.024 mV
-     - 0.032 mV
-     - 0.101 mV
+     - 1.75 mV
+     - 4.80 mV
+     - 4.70 mV
+     - 0.004 mV
+     - 0.043 mV
+     - 0.104 mV
 
-The model bench runs at each corner's own supply, 20 samples each, in the clean-clone CI run of commit 18534ca. The
-transistors' flip sigma lies 3 to 7 % under the root sum of the sigmas of D and O in every corner. Because F = -(D
+The model bench runs at each corner's own supply, 20 samples each, in the clean-clone CI run of commit bb508b7. The
+transistors' flip sigma lies 2 to 5 % under the root sum of the sigmas of D and O in every corner. Because F = -(D
 + O) holds within the error, the difference is the sample correlation of D and O over 20 samples. The per-sample
-error, which is what the rows judge, stays within 0.11 mV.
+error, which is what the rows judge, stays within 0.14 mV.
 
 .. figure:: plots/flips.png
 
    Transistor flip points at each corner, with the model's curve N(mean of F, root sum of the sigmas of D and O),
-   clean-clone CI run of commit 18534ca.
+   clean-clone CI run of commit bb508b7.
 
 .. figure:: plots/offset.png
 
    Untrimmed offset from the offset bench at 0.9 V (its figure is -O), with the model's curve from O of the
-   agreement bench at the corner's own supply, clean-clone CI run of commit 18534ca.
+   agreement bench at the corner's own supply, clean-clone CI run of commit bb508b7.
 
 Noise
 ~~~~~
@@ -413,10 +424,10 @@ of sqrt(kT/C) at every corner, so both resistor models make noise in .noise.
      - 0.985, 0.980
 
 The figures are rms at the latch nodes, differential, from the stability bench for die seed 1 in the clean-clone CI
-run of commit 18534ca. The network figure is near sqrt(2 kT / C) of the latch node with its bitline and wires,
+run of commit bb508b7. The network figure is near sqrt(2 kT / C) of the latch node with its bitline and wires,
 about 110 fF a side. With 0.53 mV at tt, a bit whose flip point lies within 1.6 mV of the trim skew has a read
-error above 1e-3, which is 33 % of the bits of that die. These bits are the ones that the later helper-data scheme
-must handle.
+error above 1e-3, which is 32 % of the bits of that die. The helper data masks these bits or reads them by a
+vote (see Helper data).
 
 The latch's share is measured by a transient S-curve (benches/scurve.py) on the extracted fl_sa behind
 fl_colmux. Seeded trrandom current sources sit across the drain and source of each latch device (xla, xlb,
@@ -706,26 +717,41 @@ on one side only points to a noisy read.
      - Run
    * - failed checks of the self-checking bench (sequencer_bench)
      - 0
-     - seqbench in Icarus, dies from the model for seeds 1 to 4 and hand-made edge cases
+     - seqbench in Icarus, every pass, dies from the model and hand-made edge cases
+   * - the balance's T against the nearest code of the median (listed miss, not a row)
+     - 1 die of 2
+     - seqbench, dies with the median at 0.4 and 0.6 of a step
    * - outputs unknown after reset (sequencer_reset)
      - 0
-     - seqreset in Icarus
+     - seqreset in Icarus, a reset inside each pass
    * - worst setup slack, slow corner, 5 % derate
-     - 4.29 ns
+     - 4.39 ns
      - seqflow, the kit's stock OpenROAD flow
    * - worst hold slack, fast corner, 5 % derate
-     - 0.119 ns
-     - seqflow, reset removal to unstable
+     - 0.141 ns
+     - seqflow
    * - detailed-route violations
      - 0
      - seqflow
+   * - cells, core utilisation
+     - 976, 57.5 %
+     - seqflow (217 and 32.2 % for the sweep alone), 150 um core
 
-The self-checking bench drives fl_seq against a path model whose flip points come from the Python model, and
-checks every recorded code against model.equations, including flips at +1, -1, +31 and -31, bits that flip on
-neither side or on both, bits exactly at a code boundary and a reset in the middle of a sweep. The flow
-constrains Q with an input delay of 50 ns minimum and 57 ns maximum against the clock, from the read bench's
-hold (51.2 ns at ff_hot) and the decision at ss_cold, and the fl_top pins to settle within 5 ns of the rising
-edge. All figures come from the clean-clone CI run of commit 18534ca.
+The self-checking bench drives fl_seq against a path model whose flip points come from the Python model. Each
+read's noise is drawn from a seeded Gaussian stream (0.5 mV) that the testbench looks up by read number, and the
+bench replays every pass read for read through model.helper, so every read and result must match exactly. It
+also compares each pass with the noise-free model, where a bit within 5 sigma of a code it was read at may go
+either way and T may be one code off, except on the die whose median sits 0.2 of a code from a boundary, where T
+must be exact. Its cases are the sweep's (flips at +1, -1, +31 and -31, bits that flip on neither side or on
+both, bits exactly at a code boundary), a noise-free die, dies with the median at 0.2, 0.4 and 0.6 of a step,
+medians beyond +31 and -31, T+M past the ladder's end, M of 1 and 15, N of 1 and 31, two dies whose last two
+codes tie, a reset in the middle of each pass and a mode change between passes. On the die with its median at
+4.60 codes the balance ends on code 4 (58 and 72 ones) and not on the nearest code 5, because the flip points are
+not spread evenly within the code, and the bench prints this as nearest_misses. The flow constrains Q with an
+input delay of 50 ns minimum and 57 ns maximum against the clock, from the read bench's hold (51.2 ns at ff_hot)
+and the decision at ss_cold, the settings pins as start, and the fl_top pins to settle within 5 ns of the rising
+edge. The synthesis maps for area (ABC_AREA), on a 190 um die. All figures come from the clean-clone CI run of
+commit bb508b7.
 
 Helper data
 -----------

@@ -8,14 +8,13 @@ well inside CI's 120 min.
 Final run
 ---------
 
-The final run was ``.ci/run`` on a fresh clone of commit a5f2db4 in a new temporary folder, with an empty HOME
-and ``/usr/bin/time -v``, on 8 cores and nothing else running. It took 28 min 5 s of wall time and 167.2 min of
-CPU time (9915 s user, 118 s system), exit 0, and ended SIGNOFF PASS for both configurations with 25 of 25
-spec items and 3 of 3 faults. The lock check had nothing to compare there, because no copy of the shared
-folder stood beside the clone. That run misses the 150 min.
+The final run was ``.ci/run`` on a fresh clone of commit bb508b7 in a new temporary folder, with a read-only copy
+of the shared folder beside it, an empty HOME and ``/usr/bin/time -v``, on 8 cores with nothing else running. It
+took 23 min 56 s of wall time and 151.8 min of CPU time (9000 s user, 105 s system), exit 0, and ended SIGNOFF
+PASS for both configurations with 29 of 29 spec items and 3 of 3 faults on the read path. It misses the 150 min
+by 1.8 min, so the CPU budget stays in signoff/pending as ``ci_cpu_budget``.
 
-The same benches, with the same spec table to the last digit, took different CPU times in four clean-clone
-runs on this machine:
+Clean-clone runs of this project on this machine:
 
 .. list-table::
    :header-rows: 1
@@ -41,11 +40,14 @@ runs on this machine:
      - 28 min 22 s
      - 173.2 min
      - nothing else running, a second fresh clone
+   * - bb508b7
+     - 23 min 56 s
+     - 151.8 min
+     - nothing else running; adds the S-curve, the stability bench's nine conditions and the larger sequencer
 
 Between 7787e28 and a5f2db4 every bench took about 20 to 30 % more CPU time, deck benches that no change
 touched as well (cellpair 3.0 and 4.0 min, read 21.6 and 27.3 min), so the spread is the machine's and not the
-code's. With the two latest of these the run misses its 150 min, and the CPU budget stands in signoff/pending as
-``ci_cpu_budget``. The tables below come from the run of commit 7787e28.
+code's. The tables below come from the run of commit bb508b7.
 
 .. list-table::
    :header-rows: 1
@@ -55,14 +57,14 @@ code's. With the two latest of these the run misses its 150 min, and the CPU bud
      - Wall time
      - Contents
    * - spec, read path
-     - 1014 s
+     - 1156 s
      - every bench below at its corners and samples
    * - faults, read path
-     - 229 s
+     - 250 s
      - swapped_rows (the read at tt), wide_cell_units (cellpair at every corner), negative_sweep_decrements
        (seqbench)
    * - drc, lvs, pex, spec and faults, drawn sense amplifier
-     - 19 s
+     - 15 s
      - KLayout's DRC, Magic and Netgen, saflip at three corners, sabalance, channel_shield_left_out
    * - lock and the checks that do not apply
      - 0 s
@@ -80,53 +82,52 @@ code's. With the two latest of these the run misses its 150 min, and the CPU bud
      - Notes
    * - read
      - 5
-     - 21.6 min
+     - 21.2 min
      - 4.5 min
      - 35 min
-     - one whole-path run per corner, about 4.3 min each
+     - one whole-path run per corner, about 4.2 min each
    * - trim
      - 180
-     - 54.8 min
-     - 12.3 min
+     - 58.0 min
+     - 13.5 min
      - 25 min
-     - 18 s a sample, 9.6 readings on average (decisions and operating points); the sf crossing adds 30
-       samples
+     - 19 s a sample; the sf crossing adds 30 samples
    * - model
      - 100
-     - 37.6 min
-     - 5.1 min
+     - 42.4 min
+     - 5.6 min
      - 30 min
-     - 23 s a sample, 9.4 readings on average
+     - 25 s a sample
    * - saoffset
      - 180
-     - 8.8 min
-     - 14.6 min
+     - 8.6 min
+     - 15.3 min
      - 15 min
-     - 2.9 s a sample, 7.8 decisions on average; the sf crossing adds 30 samples
+     - 2.9 s a sample; the sf crossing adds 30 samples
    * - cellpair
      - 150
-     - 3.0 min
+     - 2.8 min
      - 1.0 min
      - 5 min
      - one operating point of the reduced path
    * - ladder
      - 5
-     - 1.3 min
+     - 1.2 min
      - 0.5 min
      - 5 min
      - 63 codes by a DC sweep of the reduced path
    * - saresolve, sadelay, saenergy
      - 156
      - 5.2 min
-     - 1.1 min
+     - 7.5 min
      - 5 min
      - two reads a sample, sadelay at every corner
-   * - stability, seqbench, seqreset, seqflow
-     - 4
-     - 1.5 min
-     - 0.8 min
+   * - stability, scurve, seqbench, seqreset, seqflow
+     - 5
+     - 4.8 min
+     - 2.1 min
      - 15 min
-     - the stability bench (0.7 min) and the flow (0.8 min)
+     - the stability bench at nine conditions (1.3 min), the S-curve at tt (1.4 min) and the flow (2.1 min)
    * - kitrules
      - 1
      - under 0.1 min
@@ -135,25 +136,26 @@ code's. With the two latest of these the run misses its 150 min, and the CPU bud
      - the project's LU.b and wide-metal measurement on the GDS
    * - drawn fl_sa
      - 4
-     - 0.3 min
-     - 0.3 min
+     - 0.2 min
+     - 0.1 min
      - 5 min
      - DRC, LVS, extraction, saflip and sabalance
    * - faults
      - 3
      - about 6 min
-     - 3.8 min
+     - 4.2 min
      - 10 min
      - the read at tt, cellpair at every corner and seqbench, each on its patched copy
 
-The CPU times are the summed run times of each bench's folders (tools/runtimes.py), 133.7 min in all (173.1 min
-in the run of commit a5f2db4). trim
-misses its budget of 25 min by 30 min and the model its 30 min by 8 min, while the other benches and the
-faults leave 47 min of theirs unused, so the run as a whole stays within its 150 min, as the plan's trading
-between budgets allows.
+The CPU times are the summed run times of each bench's folders (tools/runtimes.py), 144.4 min in all. trim
+misses its budget of 25 min by 33 min and the model its 30 min by 12 min, while the other benches and the
+faults leave about 37 min of theirs unused, and the total misses 150 min by 1.8 min. The model bench took
+42.4 min against 37.6 min in the run of commit 7787e28, with the new SE driver in its decisions and within the
+machine's spread between runs. The trim
+bench's operating points were the last lever tried (below).
 
-On 2 cores the spec check's 134 to 173 CPU-min would take about 67 to 87 min and the faults check 4 to 6 min
-more, so the whole run would end near 72 to 93 min, against CI's stop at 120 min.
+On 2 cores the spec check's 144 CPU-min would take about 72 min and the faults check about 5 min more, so the
+whole run would end near 78 min, against CI's stop at 120 min.
 
 Changes and their figures
 -------------------------

@@ -116,59 +116,68 @@ The unit tests (`make unit`) cover the model's equations and the measurement cod
 
 The figures are the worst over the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot) in signoff's spec table of
 the whole `signoff run signoff/ferlatch.toml` and `signoff run signoff/sa.toml` in `.ci/run` on a clean clone of
-commit 18534ca with an empty HOME, on 25 December 2026. Both ended SIGNOFF PASS. Rows that the specification
-marks extracted come from the drawn fl_sa, extracted, with every other block on its schematic and estimated
-wire loads. The schematic figures beside them come from `signoff sim --schematic` runs of the same circuits
-before this landing changed the searches (saoffset at all five corners, trim at ss_cold only, sadelay at ss_cold
-and saenergy at tt). Statistical rows use 30 fixed mismatch seeds at each corner, the model rows 20.
+commit bb508b7 with an empty HOME, on 26 December 2026. Both ended SIGNOFF PASS, with 29 of 29 spec items and
+3 of 3 faults on the read path. Rows that the specification marks extracted come from the drawn fl_sa,
+extracted, with every other block on its schematic and estimated wire loads. The schematic figures beside them
+come from `signoff sim --schematic` runs of earlier versions (before the searches were aimed and before the SE
+driver changed), and are kept only as a comparison. Statistical rows use 30 fixed mismatch seeds at each corner,
+the model rows 20.
 
 | Row | Figure | Limit | Worst | At | From | Schematic | Status |
 |---|---|---|---|---|---|---|---|
 | read_pattern_typical | bits read wrong, tt | at most 0 | 0 | tt | transistors | | met |
 | read_pattern | bits read wrong, every corner | at most 0 | 0 | all five | transistors | | met |
-| read_current | average supply current, 1.2 V, 10 MHz | at most 100 uA | 76.0 uA | tt | transistors | | met |
+| read_current | average supply current, 1.2 V, 10 MHz | at most 100 uA | 75.8 uA | tt | transistors | | met |
 | cell_pair_sigma | cell-pair difference sigma, 0.9 V | at least 2 mV | 2.79 mV | ff_hot | transistors | | met |
-| sa_offset_sigma | untrimmed offset sigma, 0.9 V | at most 4 mV | 1.94 mV | ff_hot | extracted | 2.32 mV (ff_hot) | met |
+| sa_offset_sigma | untrimmed offset sigma, 0.9 V | at most 4 mV | 1.80 mV | ff_hot | extracted | 2.32 mV (ff_hot) | met |
 | sa_resolve_10mv | share resolving +-10 mV, 0.9 V | at least 0.95 | 1 | every corner | extracted | | met |
-| trimmed_offset | share within 1 mV after trim, 0.9 V | at least 0.95 | 0.967 | ff_hot, sf_hot | extracted | 1 (ss_cold) | met |
-| se_to_valid | SE to valid output, ss_cold | at most 5 ns | 4.15 ns | ss_cold | extracted | 3.64 ns | met |
-| sa_energy | energy per bit, 1.2 V (stretch) | at most 400 fJ | 863 fJ | tt | extracted | 810 fJ | missed |
+| trimmed_offset | share within 1 mV after trim, 0.9 V | at least 0.95 | 0.967 | ss_cold, ff_hot | extracted | 1 (ss_cold) | met |
+| se_to_valid | SE to valid output, ss_cold | at most 5 ns | 4.14 ns | ss_cold | extracted | 3.64 ns | met |
+| sa_energy | energy per bit, 1.2 V (stretch) | at most 400 fJ | 841 fJ | tt | extracted | 810 fJ | missed |
 | ladder_step_low | smallest step / (vdd/1800) | at least 0.75 | 0.949 | ss_cold | transistors | | met |
 | ladder_step_high | largest step / (vdd/1800) | at most 1.25 | 1.140 | ff_hot | transistors | | met |
-| model_flip_mean | mean of model minus transistor flip point | within +-0.5 mV | 0.024 mV | sf_hot | model against transistors, extracted fl_sa | | met |
-| model_flip_sigma | sigma of model minus transistor flip point | at most 0.5 mV | 0.039 mV | tt | model against transistors, extracted fl_sa | | met |
-| bit_stability | bits kept across corners, die seed 1 (stretch) | at least 0.9 | 0.898 | tt, all five | model | | missed |
+| model_flip_mean | mean of model minus transistor flip point | within +-0.5 mV | 0.019 mV | tt | model against transistors, extracted fl_sa | | met |
+| model_flip_sigma | sigma of model minus transistor flip point | at most 0.5 mV | 0.058 mV | ff_hot | model against transistors, extracted fl_sa | | met |
+| bit_stability | bits kept across corners, die seed 1 (stretch) | at least 0.9 | 0.844 | tt, all five | model | | missed |
 | sequencer_bench | failed checks of the self-checking bench | at most 0 | 0 | | logic | | met |
 | sequencer_reset | outputs unknown after reset in Icarus | at most 0 | 0 | | logic | | met |
-| sequencer_setup_slack | worst setup slack, routed, slow and fast, 5 % derate | at least 0 ns | 4.29 ns | slow | layout | | met |
-| sequencer_hold_slack | worst hold slack, routed, slow and fast, 5 % derate | at least 0 ns | 0.119 ns | fast | layout | | met |
+| sequencer_setup_slack | worst setup slack, routed, slow and fast, 5 % derate | at least 0 ns | 4.39 ns | slow | layout | | met |
+| sequencer_hold_slack | worst hold slack, routed, slow and fast, 5 % derate | at least 0 ns | 0.141 ns | fast | layout | | met |
 | sequencer_route_violations | detailed-route violations | at most 0 | 0 | | layout | | met |
 
 The project's own rows, in the same runs:
 
 | Row | Figure | Limit | Worst | At | Status |
 |---|---|---|---|---|---|
-| sa_previous_decision | flip-point shift, previous 1 against 0, every sample | within +-0.3 mV | 0.15 mV | fs_cold | met |
-| sa_offset_sigma_sf_cold | offset sigma at sf, 0.9 V, -20 C | at most 4 mV | 1.56 mV | sf, 0.9 V, -20 C | met |
-| trimmed_offset_sf_cold | share within 1 mV after trim at sf, 0.9 V, -20 C | at least 0.95 | 1 | sf, 0.9 V, -20 C | met |
-| se_to_valid_every_corner | SE to valid output at every corner | at most 5 ns | 4.15 ns | ss_cold | met |
+| sa_previous_decision | flip-point shift, previous 1 against 0, every sample | within +-0.3 mV | 0.15 mV | ff_hot | met |
+| sa_offset_sigma_sf_cold | offset sigma at sf, 0.9 V, -20 C | at most 4 mV | 1.53 mV | sf, 0.9 V, -20 C | met |
+| trimmed_offset_sf_cold | share within 1 mV after trim at sf, 0.9 V, -20 C | at least 0.95 | 0.967 | sf, 0.9 V, -20 C | met |
+| se_to_valid_every_corner | SE to valid output at every corner | at most 5 ns | 4.14 ns | ss_cold | met |
+| latch_node_low | lowest latch-node voltage over the whole-path read, every corner | at least -0.2 V | -0.127 V | ff_hot | met |
+| identity_changed_bits | kept bits whose voted read differs from the enrolled value, nine conditions, die 1 | at most 0 | 0 | model | met |
+| identity_worst_error | worst majority error of a kept bit, nine conditions, die 1 | at most 1e-6 | 6.1e-17 | tt, 0.9 V, 85 C | met |
+| identity_kept_share | share of bits kept by the mask, die 1 (stretch) | at least 0.5 | 0.617 | tt | met |
+| latch_noise_under_estimate | S-curve latch noise over the model's estimate, 100 decisions | at most 1 | 0.775 | tt | met |
 | lu_b_distance | N+ area outside NWell to a substrate tie, fl_sa | at most 20 um | 3.35 um | layout | met |
 | m1_wide_space, m2_m5_wide_space, wide10_space | short spaces beside wide metal, fl_sa | none | 0 | layout | met |
 | sa_drawn_flip | flip point of the extracted fl_sa without mismatch | within +-0.3 mV | 0.047 mV | tt, ss_cold, ff_hot | met |
 | sa_balance_total | la against lb, total wiring capacitance | within +-0.2 fF | 0.0005 fF | extraction | met |
 | sa_balance_se, _samp, _sampb, _dis | la against lb, coupling to each clock | within +-0.02 fF | 0.00002 fF | extraction | met |
 
-The model's flip points agree with the transistors' within 0.11 mV in every one of the 100 samples. Over the 20
-dies of `make stability20` the share of bits kept across the corners has a median of 0.836 and reaches
-0.9 in 4 of 20, so the stretch row bit_stability stays missed (see the datasheet). fl_sa is 549 um2 with
-53 fF of extracted wiring and passes the kit's DRC and LVS. fl_sa has no TopMetal2, so the TopMetal2 spacing rule
-has nothing to measure there. The four planted faults were all caught. Later clean-clone runs on commits 7787e28 and a5f2db4 gave
-the same spec table to the last digit in 21 to 28 min of wall time and 140.6 to 173.2 min of CPU time on 8 cores.
-The two runs of a5f2db4 miss the 150 min that the plan allows, so the CPU budget stays pending (Sign-off run
-times).
+The identity rows run the helper data at M = 3 and N = 31 on the model of die 1, whose figures the stability
+bench simulates at nine conditions. The latch node's lowest voltage is -0.105 V at tt, -0.066 V at ss_cold,
+-0.075 V at fs_cold and -0.117 V at sf_hot, where it was -0.42 to -0.48 V at the fast corners before the SE
+driver changed (see the datasheet). The model's flip points agree with the transistors' within 0.14 mV in every
+one of the 100 samples. Over the 20 dies of `make identity20` the share of bits kept across the corners with a
+static trim has a median of 0.855 and reaches 0.9 in 7 of 20, so the stretch row bit_stability stays missed,
+while the helper data keeps a median of 58.6 % of the bits with no kept bit's majority error above 5e-10 at any
+of nine conditions. fl_sa is 549 um2 with 53 fF of extracted wiring and passes the kit's DRC and LVS. fl_sa has
+no TopMetal2, so the TopMetal2 spacing rule has nothing to measure there. The four planted faults were all
+caught. The run took 23 min 56 s of wall time and 151.8 min of CPU time on 8 cores, 1.8 min over the 150 min
+that the plan allows, so the CPU budget stays pending (Sign-off run times).
 
-The datasheet (doc/datasheet.rst) gives every row with its conditions, the model, the sequencer's interface and
-the main curves.
+The datasheet (doc/datasheet.rst) gives every row with its conditions, the model, the helper data, the
+sequencer's interface and the main curves.
 
 ## Use
 
