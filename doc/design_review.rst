@@ -140,10 +140,10 @@ Review of the remaining plan
        mux leg on each input, gated through 1 kOhm with every column select low, and that leg is off for the
        path search. Both flip points are read as the input difference that they reached, so D cancels from
        the error. The bench prints D, O and both flip points per sample.
-     - model bench (model_flip_mean, model_flip_sigma): errors within 0.024 mV in mean and 0.039 mV in sigma
-       at every corner, 0.11 mV at most in 100 samples; the transistors' flip sigma against the root sum of
-       D's and O's, 4.48 against 4.62 mV at tt (datasheet); unit tests of the model with an offset of each
-       sign
+     - model bench (model_flip_mean, model_flip_sigma): errors within 0.019 mV in mean and 0.058 mV in sigma
+       at every corner, 0.14 mV at most in 100 samples (clean-clone run of commit bb508b7); the transistors'
+       flip sigma against the root sum of D's and O's, 4.27 against 4.42 mV at tt (datasheet); unit tests of
+       the model with an offset of each sign
    * - R11
      - At ss_cold one femtofarad more on la than on lb costs 1.65 mV and 0.65 fF takes se_to_valid past
        5 ns, and a single-row common-centroid pair cannot be balanced by mirroring.
@@ -170,8 +170,9 @@ Review of the remaining plan
        itself, from the corner table of the locked limits, and prints abs(O) and the unstable share beside
        the kept share. O also moves between corners by up to 2 mV on one die, which the finding did not
        count, and the kept share follows abs(O) only loosely.
-     - stability bench (0.898 for die seed 1), ``make stability20`` (median 0.836, 4 of 20 dies at 0.9 or
-       more), recorded in the datasheet; pending as ``stability_stretch``
+     - stability bench (0.844 for die seed 1 in the run of commit bb508b7), ``make identity20`` (median
+       0.855, 7 of 20 dies at 0.9 or more), recorded in the datasheet; pending as ``stability_stretch``; the
+       helper data (R14) keeps the bits that a static trim loses
 
 Review of the helper data
 -------------------------
