@@ -61,7 +61,8 @@ Operation
 ---------
 
 A read takes one CLK period of 100 ns. ROW, COL and TRIM change just after CLK rises, and a DIS pulse of 3 to
-6 ns clears both latch nodes. The input gates then conduct for the rest of the high phase, so that each latch
+6 ns clears both latch nodes. DIS rises with the clock while SE falls over 1 to 2 ns, so that the low latch
+node, which would otherwise be pulled below vss through the latch PMOS gates, is held near it. The input gates then conduct for the rest of the high phase, so that each latch
 node follows its bitline through the column mux. When CLK falls the gates turn off and SE rises 0.5 to 1.8 ns
 later. The cross-coupled pair takes its supply from SE and regenerates from the low common mode, first through
 its PMOS. Two identical inverters pass the decision to a NAND latch of kit cells, which holds Q and QB until the
@@ -94,6 +95,9 @@ Timing
    * - SE after CLK falls
      - 0.5 to 1.8 ns
      - every corner
+   * - SE below 50 mV after CLK rises, DIS high before it
+     - 1.3 to 2.4 ns
+     - every corner, the sense amplifier fixture with the extracted fl_sa
    * - SE to valid Q
      - see the electrical table
      - 1 mV at the inputs
