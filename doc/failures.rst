@@ -173,6 +173,20 @@ at tt, ss_cold and ff_hot, with inputs of +1 and -1 mV and no mismatch.
      - The die read skips the plain attempt and takes gmin steps of 100 (noopiter, gminfactor=100), as the
        decision benches do. The same operating point then converged in 317 iterations, to the difference that
        the old fl_phase gave within 0.05 uV.
+   * - fl_seq flow
+     - With the balance, mask and identify passes the sequencer no longer fitted the 110 um core of the sweep
+       alone (149 % utilisation after synthesis, 92 flip-flops and about 640 logic cells).
+     - The passes tripled the logic, and the default mapping aims at speed that the 100 ns period does not
+       need.
+     - Area mapping (ABC_AREA) and a 150 um core on a 190 um die, for 976 cells at 57.5 % with 4.39 ns of setup
+       and 0.141 ns of hold slack.
+   * - S-curve bench
+     - The first noisy decisions flipped at about 2 mV from the noise-free flip point in an interactive
+       session.
+     - A trrandom source keeps its last value into the next transient's operating point, so each decision
+       started from an input offset by the previous run's last noise value.
+     - The sources are gated by time and act only from the clock's fall, and every decision reseeds with
+       setseed, because an option seed typed into a running session does not reseed.
    * - fl_sa layout
      - The extracted cell flipped at +0.3 to +0.4 mV where the schematic flips at 0.
      - The first NMOS rows shared la and lb drain strips between devices. The extraction gave a shared
