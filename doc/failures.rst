@@ -181,8 +181,8 @@ at tt, ss_cold and ff_hot, with inputs of +1 and -1 mV and no mismatch.
      - Area mapping (ABC_AREA) and a 150 um core on a 190 um die, for 976 cells at 57.5 % with 4.39 ns of setup
        and 0.141 ns of hold slack.
    * - S-curve bench
-     - The first noisy decisions flipped at about 2 mV from the noise-free flip point in an interactive
-       session.
+     - The noise sources put about 2 mV on the latch inputs before a decision began, in the bench's one
+       ngspice session.
      - A trrandom source keeps its last value into the next transient's operating point, so each decision
        started from an input offset by the previous run's last noise value.
      - The sources are gated by time and act only from the clock's fall, and every decision reseeds with
