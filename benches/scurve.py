@@ -6,7 +6,6 @@ noise-free flip point, in units of the estimate (default -1,1).
 
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 from statistics import NormalDist
@@ -240,19 +239,13 @@ class Latch:
         self.count += 1
         for attempt, window in enumerate(self.windows_ns):
             label = f"{self.count}_{attempt}"
-            try:
-                reading = transient(self.session, label, self.se_ns + window, seed)
-            except ngspice.SimulationError as error:
-                if "Timestep too small" not in str(error):
-                    raise
-                self.session.command(f"option {decision.FALLBACK[0]}")
-                try:
-                    reading = transient(self.session, label + "_gear", self.se_ns + window, seed)
-                finally:
-                    self.session.command(f"option {decision.FALLBACK[1]}")
+            reading = decision.with_fallback(
+                self.session, decision.FALLBACK,
+                lambda suffix: transient(self.session, label + suffix, self.se_ns + window, seed))
             if reading is not None:
-                self.retries += attempt > 0
-                return reading._replace(retried=attempt > 0)
+                retried = attempt > 0 or reading.retried
+                self.retries += retried
+                return reading._replace(retried=retried)
         raise ngspice.SimulationError(f"undecided {self.windows_ns[-1]:g} ns after se at {mv:g} mV, seed {seed}")
 
     def place(self, mv):
@@ -399,26 +392,14 @@ def probit(counts, confidence=CONFIDENCE):
 
     if short(1e-9 * b) < 0:
         raise ValueError(f"the decisions do not bound sigma from above at {confidence:.0%}")
-    low_b = _bisect(short, 1e-9 * b, b)
+    low_b = search.bisect(lambda slope: short(slope) > 0, 1e-9 * b, b, 1e-9 * b)
     top = 2 * b
     while short(top) < 0:
         top *= 2
         if top > 1e9 * b:
             raise ValueError("the decisions do not bound sigma from below")
-    high_b = _bisect(short, b, top)
+    high_b = search.bisect(lambda slope: short(slope) > 0, b, top, 1e-9 * b)
     return Fit(centre - a / b * scale, scale / b, scale / high_b, scale / low_b)
-
-
-def _bisect(function, low, high):
-    """The root of function between low and high, where it changes sign."""
-    at_low = function(low) > 0
-    for _ in range(100):
-        middle = 0.5 * (low + high)
-        if (function(middle) > 0) == at_low:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
 
 
 def levels_from(text):
@@ -429,12 +410,6 @@ def levels_from(text):
     if len(levels) < 2 or not all(math.isfinite(level) for level in levels):
         raise ValueError(f"levels {text!r}")
     return levels
-
-
-def cpu_seconds():
-    """CPU time of this process and its finished ngspice runs."""
-    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
 
 
 def report(fit, estimate_mv, flip_mv, counts, retries):
@@ -465,7 +440,7 @@ def main():
         bench.start()
         flip = search.find_flip(bench.place, 0.0, STEP_MV, widest=WIDEST_MV)
         counts, fit = measure(bench, flip, [level * estimate for level in levels], decisions)
-    print("\n".join(report(fit, estimate, flip, counts, bench.retries) + [f"cpu_s = {cpu_seconds():.1f}"]))
+    print("\n".join(report(fit, estimate, flip, counts, bench.retries) + [f"cpu_s = {ngspice.cpu_seconds():.1f}"]))
 
 
 if __name__ == "__main__":

@@ -78,3 +78,21 @@ def test_holding_resets_only_for_a_new_previous_decision():
     assert decision.holding(0, 1) == ["alterparam prev=0", "reset"]
     assert decision.holding(1, 0) == ["alterparam prev=1", "reset"]
     assert decision.holding(1, 1) == []
+
+
+def test_fallback_restores_the_option_after_a_second_failure_and_passes_an_undecided_reading():
+    session = Flaky(AGAIN)
+
+    def attempt(suffix):
+        session.command("tran 0.1n 15n")
+        return None
+
+    assert decision.with_fallback(session, ("method=gear", "method=trap"), attempt) is None
+    assert session.sent[-1] == "option method=trap"
+
+    def failing(suffix):
+        raise ngspice.SimulationError("Timestep too small")
+
+    with pytest.raises(ngspice.SimulationError):
+        decision.with_fallback(session, ("method=gear", "method=trap"), failing)
+    assert session.sent[-1] == "option method=trap"

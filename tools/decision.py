@@ -53,22 +53,30 @@ def holding(previous, held):
     return [] if previous == held else [f"alterparam prev={previous}", "reset"]
 
 
+def with_fallback(session, fallback, attempt):
+    """attempt(suffix) once and, where its time step collapsed, once more with the option fallback[0], restoring
+    fallback[1] after it. The second reading is marked retried."""
+    try:
+        return attempt("")
+    except ngspice.SimulationError as error:
+        if fallback is None or "Timestep too small" not in str(error):
+            raise
+    session.command(f"option {fallback[0]}")
+    try:
+        reading = attempt("_again")
+    finally:
+        session.command(f"option {fallback[1]}")
+    return None if reading is None else reading._replace(retried=True)
+
+
 def read(session, label, stop_ns, max_step_ns, instance="xsa", fallback=None, se="se", inputs=("ina", "inb")):
     """Decide once; the reading also gives the latch split soon after se and the input difference.
 
     fallback, a pair of option settings, retries a transient whose time step collapsed with the first
     setting and then restores the second.
     """
-    try:
-        return transient(session, label, stop_ns, max_step_ns, instance, se, inputs)
-    except ngspice.SimulationError as error:
-        if fallback is None or "Timestep too small" not in str(error):
-            raise
-    session.command(f"option {fallback[0]}")
-    try:
-        return transient(session, f"{label}_again", stop_ns, max_step_ns, instance, se, inputs)._replace(retried=True)
-    finally:
-        session.command(f"option {fallback[1]}")
+    return with_fallback(session, fallback, lambda suffix: transient(session, f"{label}{suffix}", stop_ns,
+                                                                     max_step_ns, instance, se, inputs))
 
 
 def split_lines(label, instance="xsa", se="se", delays=SOFT_NS):

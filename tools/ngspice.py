@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -15,6 +16,12 @@ VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]@]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 
 class SimulationError(RuntimeError):
     pass
+
+
+def cpu_seconds():
+    """CPU seconds of this process and of every finished child, ngspice included."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def corner_lines(process="tt", res="typ", cap="typ", mismatch=False):

@@ -6,7 +6,6 @@ python3 tools/read_die.py [--seed N] [--rows all|0,1] [--jobs 3] [--folder build
 
 import argparse
 import os
-import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -370,7 +369,7 @@ def main():
         helper.check_margin(options.margin), helper.check_votes(options.votes)
     except ValueError as error:
         parser.error(str(error))
-    started, cpu = time.monotonic(), processor_seconds()
+    started, cpu = time.monotonic(), ngspice.cpu_seconds()
 
     folder = Path(options.folder)
     text = deck(options.seed, options.vdd)
@@ -393,15 +392,9 @@ def main():
 
     print("\n".join(report(options.seed, rows, values, model, measured, code, noise_mv)))
     print("\n".join(helper_report(values, enrollment, measured, noise_mv, options.margin, options.votes)))
-    print(f"read in {time.monotonic() - started:.0f} s of wall time and {processor_seconds() - cpu:.0f} s of CPU "
+    print(f"read in {time.monotonic() - started:.0f} s of wall time and {ngspice.cpu_seconds() - cpu:.0f} s of CPU "
           f"time, {jobs} workers, {measured['runs']} runs in the measuring session, "
           f"{measured['retried']} decisions retried")
-
-
-def processor_seconds():
-    """CPU seconds of this process and of every finished child, ngspice included."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":
