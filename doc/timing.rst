@@ -8,11 +8,13 @@ well inside CI's 120 min.
 Final run
 ---------
 
-The final run was ``.ci/run`` on a fresh clone of commit bb508b7 in a new temporary folder, with a read-only copy
+The final run was ``.ci/run`` on a fresh clone of commit a41e9c0 in a new temporary folder, with a read-only copy
 of the shared folder beside it, an empty HOME and ``/usr/bin/time -v``, on 8 cores with nothing else running. It
-took 23 min 56 s of wall time and 151.8 min of CPU time (9000 s user, 105 s system), exit 0, and ended SIGNOFF
-PASS for both configurations with 29 of 29 spec items and 3 of 3 faults on the read path. It misses the 150 min
-by 1.8 min, so the CPU budget stays in signoff/pending as ``ci_cpu_budget``.
+took 22 min 49 s of wall time and 143.1 min of CPU time (8481 s user, 103 s system), exit 0, and ended SIGNOFF
+PASS for both configurations with 29 of 29 spec items and 3 of 3 faults on the read path. The run of commit
+bb508b7 before it, whose benches differ only in how the decision reader and the S-curve share their code, gave
+the same spec table to the last digit in 23 min 56 s and 151.8 min, 1.8 min over the budget. The CPU budget
+therefore stays in signoff/pending as ``ci_cpu_budget`` until runs meet it reliably.
 
 Clean-clone runs of this project on this machine:
 
@@ -44,6 +46,10 @@ Clean-clone runs of this project on this machine:
      - 23 min 56 s
      - 151.8 min
      - nothing else running; adds the S-curve, the stability bench's nine conditions and the larger sequencer
+   * - a41e9c0
+     - 22 min 49 s
+     - 143.1 min
+     - nothing else running, the same benches as bb508b7 (trim 56.1, model 37.0, read 20.3 min of runs)
 
 Between 7787e28 and a5f2db4 every bench took about 20 to 30 % more CPU time, deck benches that no change
 touched as well (cellpair 3.0 and 4.0 min, read 21.6 and 27.3 min), so the spread is the machine's and not the

@@ -174,7 +174,8 @@ while the helper data keeps a median of 58.6 % of the bits with no kept bit's ma
 of nine conditions. fl_sa is 549 um2 with 53 fF of extracted wiring and passes the kit's DRC and LVS. fl_sa has
 no TopMetal2, so the TopMetal2 spacing rule has nothing to measure there. The four planted faults were all
 caught. The run took 23 min 56 s of wall time and 151.8 min of CPU time on 8 cores, 1.8 min over the 150 min
-that the plan allows, so the CPU budget stays pending (Sign-off run times).
+that the plan allows. A second clean-clone run, of commit a41e9c0, gave the same spec table to the last digit in
+22 min 49 s and 143.1 min, so the budget is met only in some runs and stays pending (Sign-off run times).
 
 The datasheet (doc/datasheet.rst) gives every row with its conditions, the model, the helper data, the
 sequencer's interface and the main curves.
