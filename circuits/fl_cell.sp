@@ -1,19 +1,28 @@
 * fl_cell
-.subckt fl_cell vdd colb row skew bl vss
+.subckt fl_cell vdd colb row skewa skewb bla blb vss
+
+* a cell
 * header, 6 um keeps it near 0.6 kOhm at ss_cold
-xh top colb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xha topa colb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
 * unit 1.1 x 22 um, 20 squares, small because its mismatch is the signal, large enough that the die's median
 * pair leaves about 0.33 mV after trim (3.0 mV pair sigma)
 * top leg, three units
-xrt1 top n1 vss rhigh w=1.1u l=22u
-xrt2 n1 n2 vss rhigh w=1.1u l=22u
-xrt3 n2 mid vss rhigh w=1.1u l=22u
+xrta1 topa n1a vss rhigh w=1.1u l=22u
+xrta2 n1a n2a vss rhigh w=1.1u l=22u
+xrta3 n2a mida vss rhigh w=1.1u l=22u
 * bottom leg, one unit
-xrb mid bot vss rhigh w=1.1u l=22u
+xrba mida bota vss rhigh w=1.1u l=22u
 * footer to the skew rail
-xf bot row skew vss sg13_lv_nmos w=3u l=0.13u ng=2
+xfa bota row skewa vss sg13_lv_nmos w=3u l=0.13u ng=1
 * access, long channel against leakage from floating neighbours
-xa mid row bl vss sg13_lv_nmos w=0.5u l=0.5u
-* wire, midpoint to access and strap
-cmid mid vss 1f
+xaa mida row bla vss sg13_lv_nmos w=0.5u l=0.5u
+
+* b cell, the a cell's mirror image in the tile
+xhb topb colb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+xrtb1 topb n1b vss rhigh w=1.1u l=22u
+xrtb2 n1b n2b vss rhigh w=1.1u l=22u
+xrtb3 n2b midb vss rhigh w=1.1u l=22u
+xrbb midb botb vss rhigh w=1.1u l=22u
+xfb botb row skewb vss sg13_lv_nmos w=3u l=0.13u ng=1
+xab midb row blb vss sg13_lv_nmos w=0.5u l=0.5u
 .ends fl_cell

@@ -44,7 +44,7 @@ xr1 tap1 foot vss rppd w=20u l=1.22u
 
 * string enable at the foot, which both rails share as tap 0, so its drop is common to them
 * and the string stays linear in vtop down to zero
-xen foot en vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+xen foot en vss vss sg13_lv_nmos w=20u l=0.13u ng=1
 
 * input buffers
 xit0 t0b trim0 vdd vss sg13g2_inv_1
@@ -99,95 +99,96 @@ xhb7 hb7 hi7 sideb vdd vss sg13g2_and2_1
 
 * switch stacks, a tap switch and a group switch in series, 91 Ohm at ss_cold
 * the group switch is twice as wide because there are a quarter as many
+* every switch, like the enable, is a single finger so that the extracted ladder has one device for each
 * rail a taps
-xta0 ga0 lo0 foot vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta1 ga0 lo1 tap1 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta2 ga0 lo2 tap2 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta3 ga0 lo3 tap3 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta4 ga1 lo0 tap4 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta5 ga1 lo1 tap5 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta6 ga1 lo2 tap6 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta7 ga1 lo3 tap7 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta8 ga2 lo0 tap8 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta9 ga2 lo1 tap9 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta10 ga2 lo2 tap10 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta11 ga2 lo3 tap11 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta12 ga3 lo0 tap12 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta13 ga3 lo1 tap13 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta14 ga3 lo2 tap14 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta15 ga3 lo3 tap15 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta16 ga4 lo0 tap16 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta17 ga4 lo1 tap17 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta18 ga4 lo2 tap18 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta19 ga4 lo3 tap19 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta20 ga5 lo0 tap20 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta21 ga5 lo1 tap21 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta22 ga5 lo2 tap22 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta23 ga5 lo3 tap23 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta24 ga6 lo0 tap24 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta25 ga6 lo1 tap25 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta26 ga6 lo2 tap26 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta27 ga6 lo3 tap27 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta28 ga7 lo0 tap28 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta29 ga7 lo1 tap29 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta30 ga7 lo2 tap30 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xta31 ga7 lo3 tap31 vss sg13_lv_nmos w=24u l=0.13u ng=6
+xta0 ga0 lo0 foot vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta1 ga0 lo1 tap1 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta2 ga0 lo2 tap2 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta3 ga0 lo3 tap3 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta4 ga1 lo0 tap4 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta5 ga1 lo1 tap5 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta6 ga1 lo2 tap6 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta7 ga1 lo3 tap7 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta8 ga2 lo0 tap8 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta9 ga2 lo1 tap9 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta10 ga2 lo2 tap10 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta11 ga2 lo3 tap11 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta12 ga3 lo0 tap12 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta13 ga3 lo1 tap13 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta14 ga3 lo2 tap14 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta15 ga3 lo3 tap15 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta16 ga4 lo0 tap16 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta17 ga4 lo1 tap17 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta18 ga4 lo2 tap18 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta19 ga4 lo3 tap19 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta20 ga5 lo0 tap20 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta21 ga5 lo1 tap21 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta22 ga5 lo2 tap22 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta23 ga5 lo3 tap23 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta24 ga6 lo0 tap24 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta25 ga6 lo1 tap25 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta26 ga6 lo2 tap26 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta27 ga6 lo3 tap27 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta28 ga7 lo0 tap28 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta29 ga7 lo1 tap29 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta30 ga7 lo2 tap30 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta31 ga7 lo3 tap31 vss sg13_lv_nmos w=24u l=0.13u ng=1
 * rail a groups
-xga0 skewa ha0 ga0 vss sg13_lv_nmos w=48u l=0.13u ng=12
-xga1 skewa ha1 ga1 vss sg13_lv_nmos w=48u l=0.13u ng=12
-xga2 skewa ha2 ga2 vss sg13_lv_nmos w=48u l=0.13u ng=12
-xga3 skewa ha3 ga3 vss sg13_lv_nmos w=48u l=0.13u ng=12
-xga4 skewa ha4 ga4 vss sg13_lv_nmos w=48u l=0.13u ng=12
-xga5 skewa ha5 ga5 vss sg13_lv_nmos w=48u l=0.13u ng=12
-xga6 skewa ha6 ga6 vss sg13_lv_nmos w=48u l=0.13u ng=12
-xga7 skewa ha7 ga7 vss sg13_lv_nmos w=48u l=0.13u ng=12
+xga0 skewa ha0 ga0 vss sg13_lv_nmos w=48u l=0.13u ng=1
+xga1 skewa ha1 ga1 vss sg13_lv_nmos w=48u l=0.13u ng=1
+xga2 skewa ha2 ga2 vss sg13_lv_nmos w=48u l=0.13u ng=1
+xga3 skewa ha3 ga3 vss sg13_lv_nmos w=48u l=0.13u ng=1
+xga4 skewa ha4 ga4 vss sg13_lv_nmos w=48u l=0.13u ng=1
+xga5 skewa ha5 ga5 vss sg13_lv_nmos w=48u l=0.13u ng=1
+xga6 skewa ha6 ga6 vss sg13_lv_nmos w=48u l=0.13u ng=1
+xga7 skewa ha7 ga7 vss sg13_lv_nmos w=48u l=0.13u ng=1
 * rail a to tap 0 while the other side is trimmed or en is low, a stack like the others
-xza1 skewa zeroa za vss sg13_lv_nmos w=48u l=0.13u ng=12
-xza0 za zeroa foot vss sg13_lv_nmos w=24u l=0.13u ng=6
+xza1 skewa zeroa za vss sg13_lv_nmos w=48u l=0.13u ng=1
+xza0 za zeroa foot vss sg13_lv_nmos w=24u l=0.13u ng=1
 
 * rail b taps
-xtb0 gb0 lo0 foot vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb1 gb0 lo1 tap1 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb2 gb0 lo2 tap2 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb3 gb0 lo3 tap3 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb4 gb1 lo0 tap4 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb5 gb1 lo1 tap5 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb6 gb1 lo2 tap6 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb7 gb1 lo3 tap7 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb8 gb2 lo0 tap8 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb9 gb2 lo1 tap9 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb10 gb2 lo2 tap10 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb11 gb2 lo3 tap11 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb12 gb3 lo0 tap12 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb13 gb3 lo1 tap13 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb14 gb3 lo2 tap14 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb15 gb3 lo3 tap15 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb16 gb4 lo0 tap16 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb17 gb4 lo1 tap17 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb18 gb4 lo2 tap18 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb19 gb4 lo3 tap19 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb20 gb5 lo0 tap20 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb21 gb5 lo1 tap21 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb22 gb5 lo2 tap22 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb23 gb5 lo3 tap23 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb24 gb6 lo0 tap24 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb25 gb6 lo1 tap25 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb26 gb6 lo2 tap26 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb27 gb6 lo3 tap27 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb28 gb7 lo0 tap28 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb29 gb7 lo1 tap29 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb30 gb7 lo2 tap30 vss sg13_lv_nmos w=24u l=0.13u ng=6
-xtb31 gb7 lo3 tap31 vss sg13_lv_nmos w=24u l=0.13u ng=6
+xtb0 gb0 lo0 foot vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb1 gb0 lo1 tap1 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb2 gb0 lo2 tap2 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb3 gb0 lo3 tap3 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb4 gb1 lo0 tap4 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb5 gb1 lo1 tap5 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb6 gb1 lo2 tap6 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb7 gb1 lo3 tap7 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb8 gb2 lo0 tap8 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb9 gb2 lo1 tap9 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb10 gb2 lo2 tap10 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb11 gb2 lo3 tap11 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb12 gb3 lo0 tap12 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb13 gb3 lo1 tap13 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb14 gb3 lo2 tap14 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb15 gb3 lo3 tap15 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb16 gb4 lo0 tap16 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb17 gb4 lo1 tap17 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb18 gb4 lo2 tap18 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb19 gb4 lo3 tap19 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb20 gb5 lo0 tap20 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb21 gb5 lo1 tap21 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb22 gb5 lo2 tap22 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb23 gb5 lo3 tap23 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb24 gb6 lo0 tap24 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb25 gb6 lo1 tap25 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb26 gb6 lo2 tap26 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb27 gb6 lo3 tap27 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb28 gb7 lo0 tap28 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb29 gb7 lo1 tap29 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb30 gb7 lo2 tap30 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb31 gb7 lo3 tap31 vss sg13_lv_nmos w=24u l=0.13u ng=1
 * rail b groups
-xgb0 skewb hb0 gb0 vss sg13_lv_nmos w=48u l=0.13u ng=12
-xgb1 skewb hb1 gb1 vss sg13_lv_nmos w=48u l=0.13u ng=12
-xgb2 skewb hb2 gb2 vss sg13_lv_nmos w=48u l=0.13u ng=12
-xgb3 skewb hb3 gb3 vss sg13_lv_nmos w=48u l=0.13u ng=12
-xgb4 skewb hb4 gb4 vss sg13_lv_nmos w=48u l=0.13u ng=12
-xgb5 skewb hb5 gb5 vss sg13_lv_nmos w=48u l=0.13u ng=12
-xgb6 skewb hb6 gb6 vss sg13_lv_nmos w=48u l=0.13u ng=12
-xgb7 skewb hb7 gb7 vss sg13_lv_nmos w=48u l=0.13u ng=12
+xgb0 skewb hb0 gb0 vss sg13_lv_nmos w=48u l=0.13u ng=1
+xgb1 skewb hb1 gb1 vss sg13_lv_nmos w=48u l=0.13u ng=1
+xgb2 skewb hb2 gb2 vss sg13_lv_nmos w=48u l=0.13u ng=1
+xgb3 skewb hb3 gb3 vss sg13_lv_nmos w=48u l=0.13u ng=1
+xgb4 skewb hb4 gb4 vss sg13_lv_nmos w=48u l=0.13u ng=1
+xgb5 skewb hb5 gb5 vss sg13_lv_nmos w=48u l=0.13u ng=1
+xgb6 skewb hb6 gb6 vss sg13_lv_nmos w=48u l=0.13u ng=1
+xgb7 skewb hb7 gb7 vss sg13_lv_nmos w=48u l=0.13u ng=1
 * rail b to tap 0 while the other side is trimmed or en is low, a stack like the others
-xzb1 skewb zerob zb vss sg13_lv_nmos w=48u l=0.13u ng=12
-xzb0 zb zerob foot vss sg13_lv_nmos w=24u l=0.13u ng=6
+xzb1 skewb zerob zb vss sg13_lv_nmos w=48u l=0.13u ng=1
+xzb0 zb zerob foot vss sg13_lv_nmos w=24u l=0.13u ng=1
 .ends fl_ladder
