@@ -2,11 +2,11 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 SEED ?= 7
-CONFIGS := signoff/sa.toml signoff/ferlatch.toml
+CONFIGS := signoff/sa.toml signoff/cell.toml signoff/ladder.toml signoff/ferlatch.toml
 ROWS ?= all
 JOBS ?= 3
 
-.PHONY: die test unit signoff gds picture crossings longruns saoffset300 trim300 cellpair300 ladder30 stability20 identity20 scurve plots tables generated clean
+.PHONY: die test unit signoff gds picture wires crossings longruns saoffset300 trim300 cellpair300 ladder30 stability20 identity20 scurve plots tables generated clean
 
 die: $(VENV)/ready
 	$(RUN) python3 tools/read_die.py --seed $(SEED) --rows $(ROWS) --jobs $(JOBS)
@@ -21,9 +21,22 @@ signoff: $(VENV)/ready
 
 gds: $(VENV)/ready
 	$(RUN) python3 layout/fl_sa.py build/gds/fl_sa.gds
+	$(RUN) python3 layout/fl_cell.py build/gds/fl_cell.gds build/gds/fl_array.gds
+	$(RUN) python3 layout/fl_ladder.py build/gds/fl_ladder.gds
+	mkdir -p build/lvs
+	$(RUN) python3 circuits/gen_array.py --bare > build/lvs/fl_array.sp
 
 picture: gds
 	$(RUN) python3 layout/picture.py build/gds/fl_sa.gds doc/fl_sa_layout.png
+	$(RUN) python3 layout/picture.py build/gds/fl_cell.gds doc/fl_cell_layout.png --size 960x360
+	$(RUN) python3 layout/picture.py build/gds/fl_array.gds doc/fl_array_layout.png --size 960x480
+	$(RUN) python3 layout/picture.py build/gds/fl_ladder.gds doc/fl_ladder_layout.png --size 480x960
+
+# the drawn array's line loads for the schematic fl_array, then fl_array itself
+wires: gds
+	$(RUN) signoff extract signoff/cell.toml fl_array fl_cell
+	$(RUN) python3 tools/array_wires.py build/extracted/fl_array.spice build/extracted/fl_cell.spice > circuits/fl_array_wires.csv
+	$(PYTHON) circuits/gen_array.py > circuits/fl_array.sp
 
 crossings: $(VENV)/ready
 	$(RUN) python3 tools/crossings.py
@@ -61,7 +74,7 @@ generated:
 	$(PYTHON) circuits/gen_array.py > circuits/fl_array.sp
 	$(PYTHON) benches/gen_read.py > benches/read.sp
 	for bench in saresolve sadelay saenergy; do $(PYTHON) benches/gen_sa.py $$bench > benches/$$bench.sp; done
-	for bench in cellpair ladder; do $(PYTHON) benches/gen_path.py $$bench > benches/$$bench.sp; done
+	for bench in cellpair ladder ladderstep; do $(PYTHON) benches/gen_path.py $$bench > benches/$$bench.sp; done
 
 clean:
 	rm -rf build

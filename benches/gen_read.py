@@ -34,7 +34,7 @@ def probes():
     names += [f"v(trim{bit})" for bit in range(6)]
     for r in range(ROWS):
         for c in range(COLUMNS):
-            names += [f"v(xtop.xarray.xa{r}_{c}.mid)", f"v(xtop.xarray.xb{r}_{c}.mid)"]
+            names += [f"v(xtop.xarray.x{r}_{c}.mida)", f"v(xtop.xarray.x{r}_{c}.midb)"]
     return names
 
 

@@ -57,7 +57,7 @@ def at(waves, name, time):
 
 
 def mid(side, row, col):
-    return f"v(xtop.xarray.x{side}{row}_{col}.mid)"
+    return f"v(xtop.xarray.x{row}_{col}.mid{side})"
 
 
 def first_crossing(waves, name, level, start, stop):

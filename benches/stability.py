@@ -14,9 +14,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches")]
+sys.path[:0] = [str(ROOT), str(ROOT / "tools"), str(ROOT / "benches"), str(ROOT / "circuits")]
 
 import decision  # noqa: E402
+import gen_array  # noqa: E402
 import gen_path  # noqa: E402
 import gen_sa  # noqa: E402
 import ngspice  # noqa: E402
@@ -62,7 +63,7 @@ def header(corner, seed, options):
 def pairs_deck(head, netlist):
     lines = ["* pairs", f".include {head}", f".include {netlist}", "vdd vdd 0 {vdd}", ""]
     for bit in range(BITS):
-        lines += [f"xa{bit} vdd 0 vdd 0 bla{bit} 0 fl_cell", f"xb{bit} vdd 0 vdd 0 blb{bit} 0 fl_cell"]
+        lines.append(f"x{bit} vdd 0 vdd 0 0 bla{bit} blb{bit} 0 fl_cell")
     lines += ["", ".option klu", ".control", "op"]
     lines += [f"let d{bit} = 1000 * (v(bla{bit}) - v(blb{bit}))" for bit in range(BITS)]
     lines += ["print " + " ".join(f"d{bit}" for bit in range(BITS)), ".endc", ".end"]
@@ -119,14 +120,18 @@ def noise_deck(head, netlist):
              "vdd vdd 0 {vdd}", "vsa vdda 0 {vdd}",
              "vtop vtop 0 {vdd}", "ven en_s 0 {vdd}", "ren en_s en 1k"]
     lines += [f"rt{bit} 0 t{bit} 1k" for bit in range(6)]
-    lines.append("* the selected pair, its column's bitlines and the idle ones")
     column = gen_sa.COLUMN
+    lines.append("* the selected pair and the idle pairs of its column, whose headers are on and rows off")
+    for row in range(gen_array.ROWS):
+        lines.append(f"x{row} vdd 0 {'vdd' if row == 0 else '0'} skewa skewb bla{column} blb{column} 0 fl_cell")
+    loads = gen_array.loads()
+    lines += [f"cwbl{side} bl{side}{column} 0 {loads[f'bl{side}{column}']:g}f" for side in "ab"]
+    lines.append("* idle columns behind their mux legs, estimated")
     for side in "ab":
-        lines.append(f"x{side}pair vdd 0 vdd skew{side} bl{side}{column} 0 fl_cell")
         for other in range(gen_sa.COLUMNS):
             if other != column:
                 lines.append(f"xr{side}{other} bl{side}{other} 0 0 rhigh w=1u l={gen_sa.IDLE_LENGTH_UM}u")
-            lines.append(f"cbl{side}{other} bl{side}{other} 0 {gen_sa.BITLINE_FF}f")
+                lines.append(f"cbl{side}{other} bl{side}{other} 0 {gen_sa.BITLINE_FF}f")
     lines += [f"rcs{other} {'vdd' if other == column else '0'} cs{other} 1k" for other in range(gen_sa.COLUMNS)]
     lines += gen_path.mux_and_ladder(vtop="vtop") + gen_sa.clock(sample_first=True) + gen_sa.amplifier()
     lines += ["", "* kT/C references of the two resistor kinds", "vref ref_s 0 dc {vdd/4} ac 1",

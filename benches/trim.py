@@ -23,15 +23,21 @@ LIMIT_MV = 1.0
 MAX_STEP_NS = 1.0
 
 # every device of fl_cell at 9 times its width and length, so 81 times the area and the same resistance
-STANDIN = """.subckt standin vdd colb row skew bl vss
-xh top colb vdd vdd sg13_lv_pmos w=54u l=1.17u ng=2
-xrt1 top n1 vss rhigh w=9.9u l=198u
-xrt2 n1 n2 vss rhigh w=9.9u l=198u
-xrt3 n2 mid vss rhigh w=9.9u l=198u
-xrb mid bot vss rhigh w=9.9u l=198u
-xf bot row skew vss sg13_lv_nmos w=27u l=1.17u ng=2
-xa mid row bl vss sg13_lv_nmos w=4.5u l=4.5u
-cmid mid vss 1f
+STANDIN = """.subckt standin vdd colb row skewa skewb bla blb vss
+xha topa colb vdd vdd sg13_lv_pmos w=54u l=1.17u ng=1
+xrta1 topa n1a vss rhigh w=9.9u l=198u
+xrta2 n1a n2a vss rhigh w=9.9u l=198u
+xrta3 n2a mida vss rhigh w=9.9u l=198u
+xrba mida bota vss rhigh w=9.9u l=198u
+xfa bota row skewa vss sg13_lv_nmos w=27u l=1.17u ng=1
+xaa mida row bla vss sg13_lv_nmos w=4.5u l=4.5u
+xhb topb colb vdd vdd sg13_lv_pmos w=54u l=1.17u ng=1
+xrtb1 topb n1b vss rhigh w=9.9u l=198u
+xrtb2 n1b n2b vss rhigh w=9.9u l=198u
+xrtb3 n2b midb vss rhigh w=9.9u l=198u
+xrbb midb botb vss rhigh w=9.9u l=198u
+xfb botb row skewb vss sg13_lv_nmos w=27u l=1.17u ng=1
+xab midb row blb vss sg13_lv_nmos w=4.5u l=4.5u
 .ends standin"""
 
 

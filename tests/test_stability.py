@@ -40,7 +40,7 @@ def test_pair_differences_in_order_and_missing_one_fails():
 
 def test_pairs_deck_reads_both_sides_of_every_pair():
     text = stability.pairs_deck("h.spice", "n.spice")
-    assert text.count("fl_cell") == 2 * stability.BITS
+    assert text.count("fl_cell") == stability.BITS
     assert "let d127 = 1000 * (v(bla127) - v(blb127))" in text
 
 

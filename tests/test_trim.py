@@ -167,7 +167,6 @@ def test_deck_places_the_standin_at_the_selected_pair():
     text = trim.deck("/run/header.spice", "/run/cells.spice")
     assert ".include /run/header.spice" in text and ".include /run/cells.spice" in text
     row, column = trim.gen_path.ROW, trim.gen_path.COLUMN
-    assert f"xa{row}_{column} vdd csb{column} wl{row} skewa bla{column} 0 standin" in text
-    assert f"xb{row}_{column} vdd csb{column} wl{row} skewb blb{column} 0 standin" in text
-    assert text.count(" 0 standin\n") == 2
+    assert f"x{row}_{column} vdd csb{column} wl{row} skewa skewb bla{column} blb{column} 0 standin" in text
+    assert text.count(" 0 standin\n") == 1
     assert "xladder vdd vtop 0 en t0 t1 t2 t3 t4 t5 skewa skewb fl_ladder" in text

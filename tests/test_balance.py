@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-import sabalance
+import balance
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -31,7 +31,7 @@ C0 la a 100f
 
 
 def figures(text):
-    return sabalance.balance(*sabalance.capacitors(text))
+    return balance.balance(*balance.capacitors(text, "fl_sa"))
 
 
 def swapped(text):
@@ -72,12 +72,12 @@ def test_values_in_every_spice_form(written):
     (NETLIST.replace("1.2f", "1.2 f"), "not a wiring capacitance"),
 ])
 def test_a_missing_or_garbled_netlist_is_refused(broken, message):
-    with pytest.raises(sabalance.NetlistError, match=message):
+    with pytest.raises(balance.NetlistError, match=message):
         figures(broken)
 
 
 def run(*args, **environment):
-    return subprocess.run([sys.executable, str(ROOT / "benches/sabalance.py"), *args], capture_output=True, text=True,
+    return subprocess.run([sys.executable, str(ROOT / "benches/balance.py"), *args], capture_output=True, text=True,
                           env={"PATH": "/usr/bin:/bin", **environment})
 
 
@@ -96,3 +96,37 @@ def test_the_command_fails_without_a_readable_netlist(tmp_path, contents):
     done = run(str(path))
     assert done.returncode != 0
     assert "balance" not in done.stdout
+
+
+TILE = """* fl_cell, extracted by Magic
+.subckt fl_cell vdd colb row skewa skewb bla blb vss
+C0 mida row 0.30f
+C1 row midb 0.25f
+C2 mida vss 2f
+C3 midb vss 2.1f
+C4 mida bla 0.05f
+C5 colb midb 0.01f
+.ends fl_cell
+"""
+
+
+def test_other_nets_of_another_cell(tmp_path):
+    (tmp_path / "cells.spice").write_text(TILE)
+    done = run(str(tmp_path / "cells.spice"), "--cell", "fl_cell", "--nodes", "mida,midb", "--against", "row,colb,bla")
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["mida_total_ff"]) == pytest.approx(2.35)
+    assert float(printed["midb_total_ff"]) == pytest.approx(2.36)
+    assert float(printed["balance_total_ff"]) == pytest.approx(-0.01)
+    assert float(printed["balance_row_ff"]) == pytest.approx(0.05)
+    assert float(printed["balance_colb_ff"]) == pytest.approx(-0.01)
+    assert float(printed["balance_bla_ff"]) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("options", [["--nodes", "mida"], ["--nodes", "mida,mida"], ["--against", ","],
+                                     ["--against", "row,se"]])
+def test_the_command_refuses_wrong_nets(tmp_path, options):
+    (tmp_path / "cells.spice").write_text(TILE)
+    done = run(str(tmp_path / "cells.spice"), "--cell", "fl_cell", *(["--nodes", "mida,midb"] if options[0] != "--nodes" else []), *options)
+    assert done.returncode != 0
+    assert "balance_total" not in done.stdout
