@@ -28,9 +28,9 @@ gds: $(VENV)/ready
 
 picture: gds
 	$(RUN) python3 layout/picture.py build/gds/fl_sa.gds doc/fl_sa_layout.png
-	$(RUN) python3 layout/picture.py build/gds/fl_cell.gds doc/fl_cell_layout.png --size 960x360
+	$(RUN) python3 layout/picture.py build/gds/fl_cell.gds doc/fl_cell_layout.png --size 960x200
 	$(RUN) python3 layout/picture.py build/gds/fl_array.gds doc/fl_array_layout.png --size 960x480
-	$(RUN) python3 layout/picture.py build/gds/fl_ladder.gds doc/fl_ladder_layout.png --size 480x960
+	$(RUN) python3 layout/picture.py build/gds/fl_ladder.gds doc/fl_ladder_layout.png --size 900x520
 
 # the drawn array's line loads for the schematic fl_array, then fl_array itself
 wires: gds

@@ -54,22 +54,15 @@ xit3 t3b trim3 vdd vss sg13g2_inv_1
 xit4 t4b trim4 vdd vss sg13g2_inv_1
 xit5 t5b trim5 vdd vss sg13g2_inv_1
 
-* low bits pick one tap in every group of four, for both rails
-* x2 cells, each line drives sixteen tap switches
-xlo0 lo0 trim0 trim1 vdd vss sg13g2_nor2_2
-xlo1 lo1 t0b trim1 vdd vss sg13g2_nor2_2
-xlo2 lo2 trim0 t1b vdd vss sg13g2_nor2_2
-xlo3 lo3 t0b t1b vdd vss sg13g2_nor2_2
-
-* high bits pick the group
-xhi0 hi0 trim2 trim3 trim4 vdd vss sg13g2_nor3_1
-xhi1 hi1 t2b trim3 trim4 vdd vss sg13g2_nor3_1
-xhi2 hi2 trim2 t3b trim4 vdd vss sg13g2_nor3_1
-xhi3 hi3 t2b t3b trim4 vdd vss sg13g2_nor3_1
-xhi4 hi4 trim2 trim3 t4b vdd vss sg13g2_nor3_1
-xhi5 hi5 t2b trim3 t4b vdd vss sg13g2_nor3_1
-xhi6 hi6 trim2 t3b t4b vdd vss sg13g2_nor3_1
-xhi7 hi7 t2b t3b t4b vdd vss sg13g2_nor3_1
+* low bits pick one tap in every group of eight, for both rails, each line on eight tap switches
+xlo0 lo0 trim0 trim1 trim2 vdd vss sg13g2_nor3_1
+xlo1 lo1 t0b trim1 trim2 vdd vss sg13g2_nor3_1
+xlo2 lo2 trim0 t1b trim2 vdd vss sg13g2_nor3_1
+xlo3 lo3 t0b t1b trim2 vdd vss sg13g2_nor3_1
+xlo4 lo4 trim0 trim1 t2b vdd vss sg13g2_nor3_1
+xlo5 lo5 t0b trim1 t2b vdd vss sg13g2_nor3_1
+xlo6 lo6 trim0 t1b t2b vdd vss sg13g2_nor3_1
+xlo7 lo7 t0b t1b t2b vdd vss sg13g2_nor3_1
 
 * sign
 xsna sidea en t5b vdd vss sg13g2_and2_1
@@ -77,71 +70,57 @@ xsnb sideb en trim5 vdd vss sg13g2_and2_1
 xzna zeroa sidea vdd vss sg13g2_inv_1
 xznb zerob sideb vdd vss sg13g2_inv_1
 
-* rail a group selects
-xha0 ha0 hi0 sidea vdd vss sg13g2_and2_1
-xha1 ha1 hi1 sidea vdd vss sg13g2_and2_1
-xha2 ha2 hi2 sidea vdd vss sg13g2_and2_1
-xha3 ha3 hi3 sidea vdd vss sg13g2_and2_1
-xha4 ha4 hi4 sidea vdd vss sg13g2_and2_1
-xha5 ha5 hi5 sidea vdd vss sg13g2_and2_1
-xha6 ha6 hi6 sidea vdd vss sg13g2_and2_1
-xha7 ha7 hi7 sidea vdd vss sg13g2_and2_1
-
-* rail b group selects
-xhb0 hb0 hi0 sideb vdd vss sg13g2_and2_1
-xhb1 hb1 hi1 sideb vdd vss sg13g2_and2_1
-xhb2 hb2 hi2 sideb vdd vss sg13g2_and2_1
-xhb3 hb3 hi3 sideb vdd vss sg13g2_and2_1
-xhb4 hb4 hi4 sideb vdd vss sg13g2_and2_1
-xhb5 hb5 hi5 sideb vdd vss sg13g2_and2_1
-xhb6 hb6 hi6 sideb vdd vss sg13g2_and2_1
-xhb7 hb7 hi7 sideb vdd vss sg13g2_and2_1
+* high bits pick the group, and only on the rail that is trimmed
+xha0 ha0 trim3 trim4 zeroa vdd vss sg13g2_nor3_1
+xha1 ha1 t3b trim4 zeroa vdd vss sg13g2_nor3_1
+xha2 ha2 trim3 t4b zeroa vdd vss sg13g2_nor3_1
+xha3 ha3 t3b t4b zeroa vdd vss sg13g2_nor3_1
+xhb0 hb0 trim3 trim4 zerob vdd vss sg13g2_nor3_1
+xhb1 hb1 t3b trim4 zerob vdd vss sg13g2_nor3_1
+xhb2 hb2 trim3 t4b zerob vdd vss sg13g2_nor3_1
+xhb3 hb3 t3b t4b zerob vdd vss sg13g2_nor3_1
 
 * switch stacks, a tap switch and a group switch in series, 91 Ohm at ss_cold
-* the group switch is twice as wide because there are a quarter as many
+* the group switch is twice as wide, for a stack near 91 Ohm with an eighth as many switches
 * every switch, like the enable, is a single finger so that the extracted ladder has one device for each
 * rail a taps
 xta0 ga0 lo0 foot vss sg13_lv_nmos w=24u l=0.13u ng=1
 xta1 ga0 lo1 tap1 vss sg13_lv_nmos w=24u l=0.13u ng=1
 xta2 ga0 lo2 tap2 vss sg13_lv_nmos w=24u l=0.13u ng=1
 xta3 ga0 lo3 tap3 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta4 ga1 lo0 tap4 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta5 ga1 lo1 tap5 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta6 ga1 lo2 tap6 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta7 ga1 lo3 tap7 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta8 ga2 lo0 tap8 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta9 ga2 lo1 tap9 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta10 ga2 lo2 tap10 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta11 ga2 lo3 tap11 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta12 ga3 lo0 tap12 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta13 ga3 lo1 tap13 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta14 ga3 lo2 tap14 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta15 ga3 lo3 tap15 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta16 ga4 lo0 tap16 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta17 ga4 lo1 tap17 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta18 ga4 lo2 tap18 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta19 ga4 lo3 tap19 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta20 ga5 lo0 tap20 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta21 ga5 lo1 tap21 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta22 ga5 lo2 tap22 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta23 ga5 lo3 tap23 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta24 ga6 lo0 tap24 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta25 ga6 lo1 tap25 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta26 ga6 lo2 tap26 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta27 ga6 lo3 tap27 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta28 ga7 lo0 tap28 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta29 ga7 lo1 tap29 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta30 ga7 lo2 tap30 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xta31 ga7 lo3 tap31 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta4 ga0 lo4 tap4 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta5 ga0 lo5 tap5 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta6 ga0 lo6 tap6 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta7 ga0 lo7 tap7 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta8 ga1 lo0 tap8 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta9 ga1 lo1 tap9 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta10 ga1 lo2 tap10 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta11 ga1 lo3 tap11 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta12 ga1 lo4 tap12 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta13 ga1 lo5 tap13 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta14 ga1 lo6 tap14 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta15 ga1 lo7 tap15 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta16 ga2 lo0 tap16 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta17 ga2 lo1 tap17 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta18 ga2 lo2 tap18 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta19 ga2 lo3 tap19 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta20 ga2 lo4 tap20 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta21 ga2 lo5 tap21 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta22 ga2 lo6 tap22 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta23 ga2 lo7 tap23 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta24 ga3 lo0 tap24 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta25 ga3 lo1 tap25 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta26 ga3 lo2 tap26 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta27 ga3 lo3 tap27 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta28 ga3 lo4 tap28 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta29 ga3 lo5 tap29 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta30 ga3 lo6 tap30 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xta31 ga3 lo7 tap31 vss sg13_lv_nmos w=24u l=0.13u ng=1
 * rail a groups
 xga0 skewa ha0 ga0 vss sg13_lv_nmos w=48u l=0.13u ng=1
 xga1 skewa ha1 ga1 vss sg13_lv_nmos w=48u l=0.13u ng=1
 xga2 skewa ha2 ga2 vss sg13_lv_nmos w=48u l=0.13u ng=1
 xga3 skewa ha3 ga3 vss sg13_lv_nmos w=48u l=0.13u ng=1
-xga4 skewa ha4 ga4 vss sg13_lv_nmos w=48u l=0.13u ng=1
-xga5 skewa ha5 ga5 vss sg13_lv_nmos w=48u l=0.13u ng=1
-xga6 skewa ha6 ga6 vss sg13_lv_nmos w=48u l=0.13u ng=1
-xga7 skewa ha7 ga7 vss sg13_lv_nmos w=48u l=0.13u ng=1
 * rail a to tap 0 while the other side is trimmed or en is low, a stack like the others
 xza1 skewa zeroa za vss sg13_lv_nmos w=48u l=0.13u ng=1
 xza0 za zeroa foot vss sg13_lv_nmos w=24u l=0.13u ng=1
@@ -151,43 +130,39 @@ xtb0 gb0 lo0 foot vss sg13_lv_nmos w=24u l=0.13u ng=1
 xtb1 gb0 lo1 tap1 vss sg13_lv_nmos w=24u l=0.13u ng=1
 xtb2 gb0 lo2 tap2 vss sg13_lv_nmos w=24u l=0.13u ng=1
 xtb3 gb0 lo3 tap3 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb4 gb1 lo0 tap4 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb5 gb1 lo1 tap5 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb6 gb1 lo2 tap6 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb7 gb1 lo3 tap7 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb8 gb2 lo0 tap8 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb9 gb2 lo1 tap9 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb10 gb2 lo2 tap10 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb11 gb2 lo3 tap11 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb12 gb3 lo0 tap12 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb13 gb3 lo1 tap13 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb14 gb3 lo2 tap14 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb15 gb3 lo3 tap15 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb16 gb4 lo0 tap16 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb17 gb4 lo1 tap17 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb18 gb4 lo2 tap18 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb19 gb4 lo3 tap19 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb20 gb5 lo0 tap20 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb21 gb5 lo1 tap21 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb22 gb5 lo2 tap22 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb23 gb5 lo3 tap23 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb24 gb6 lo0 tap24 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb25 gb6 lo1 tap25 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb26 gb6 lo2 tap26 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb27 gb6 lo3 tap27 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb28 gb7 lo0 tap28 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb29 gb7 lo1 tap29 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb30 gb7 lo2 tap30 vss sg13_lv_nmos w=24u l=0.13u ng=1
-xtb31 gb7 lo3 tap31 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb4 gb0 lo4 tap4 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb5 gb0 lo5 tap5 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb6 gb0 lo6 tap6 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb7 gb0 lo7 tap7 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb8 gb1 lo0 tap8 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb9 gb1 lo1 tap9 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb10 gb1 lo2 tap10 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb11 gb1 lo3 tap11 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb12 gb1 lo4 tap12 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb13 gb1 lo5 tap13 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb14 gb1 lo6 tap14 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb15 gb1 lo7 tap15 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb16 gb2 lo0 tap16 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb17 gb2 lo1 tap17 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb18 gb2 lo2 tap18 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb19 gb2 lo3 tap19 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb20 gb2 lo4 tap20 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb21 gb2 lo5 tap21 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb22 gb2 lo6 tap22 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb23 gb2 lo7 tap23 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb24 gb3 lo0 tap24 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb25 gb3 lo1 tap25 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb26 gb3 lo2 tap26 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb27 gb3 lo3 tap27 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb28 gb3 lo4 tap28 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb29 gb3 lo5 tap29 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb30 gb3 lo6 tap30 vss sg13_lv_nmos w=24u l=0.13u ng=1
+xtb31 gb3 lo7 tap31 vss sg13_lv_nmos w=24u l=0.13u ng=1
 * rail b groups
 xgb0 skewb hb0 gb0 vss sg13_lv_nmos w=48u l=0.13u ng=1
 xgb1 skewb hb1 gb1 vss sg13_lv_nmos w=48u l=0.13u ng=1
 xgb2 skewb hb2 gb2 vss sg13_lv_nmos w=48u l=0.13u ng=1
 xgb3 skewb hb3 gb3 vss sg13_lv_nmos w=48u l=0.13u ng=1
-xgb4 skewb hb4 gb4 vss sg13_lv_nmos w=48u l=0.13u ng=1
-xgb5 skewb hb5 gb5 vss sg13_lv_nmos w=48u l=0.13u ng=1
-xgb6 skewb hb6 gb6 vss sg13_lv_nmos w=48u l=0.13u ng=1
-xgb7 skewb hb7 gb7 vss sg13_lv_nmos w=48u l=0.13u ng=1
 * rail b to tap 0 while the other side is trimmed or en is low, a stack like the others
 xzb1 skewb zerob zb vss sg13_lv_nmos w=48u l=0.13u ng=1
 xzb0 zb zerob foot vss sg13_lv_nmos w=24u l=0.13u ng=1

@@ -953,25 +953,126 @@ Use in the SoC
 Layout
 ------
 
-fl_sa is drawn by layout/fl_sa.py from the kit's PCells and standard cells, 14.46 x 37.99 um (549 um2). The la
-half is drawn once and mirrored. Both latch pairs are two-row cross-quads with off dummies at the row ends, and
-la and lb cross the axis on two Metal2 tracks of equal length between vss shields. A substrate-tie ring surrounds
-the cell. The other blocks are schematics with estimated wire loads.
+Four blocks are drawn, each by one script in layout/ from the kit's PCells and, for logic, the kit's standard
+cells read from its GDS. Every port and every net that a bench sets or probes is labelled on metal in the top
+cell, and each block has its own configuration in which it passes the kit's DRC deck, matches its schematic in
+LVS, and is extracted with capacitance only. The other blocks (fl_colmux, fl_phase and the decoders) are
+schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 14 54
+
+   * - Block
+     - Size
+     - Area
+     - Matching
+   * - fl_sa
+     - 14.46 x 37.99 um
+     - 549 um2
+     - la half drawn once and mirrored; both latch pairs two-row cross-quads with off dummies at the row ends;
+       la and lb cross the axis on two Metal2 tracks of equal length between vss shields
+   * - fl_cell (pair tile)
+     - 105.08 x 9.48 um
+     - 997 um2
+     - eight rhigh units along x in a two-row cross-quad (A A B B over B B A A), common-centroid; the left
+       half is drawn once and mirrored, so each A unit, device and wire maps onto its B twin; the chains cross
+       the axis on two Metal2 tracks of equal length
+   * - fl_array
+     - 898.48 x 162.59 um
+     - 0.146 mm2
+     - 16 x 8 tiles inside a ring of 132 dummy units with both ends on vss
+   * - fl_ladder
+     - 175.05 x 99.10 um
+     - 0.017 mm2
+     - 31 equal rppd segments along x with a dummy at each end, rail a's switches above the string and rail
+       b's the mirror image below, each tap switch at its own tap, every tap path drawn alike
+
+The drawn blocks and the array take about 0.163 mm2 of the macro before fl_colmux, fl_phase, the decoders
+and the wiring between blocks are drawn.
+
+The tile's units lie along x, so the tile is wide and short and the 16-tile bitlines stay near 150 um. Its
+headers and footers are single fingers turned along x, because Magic extracts every finger as its own
+transistor, and two-finger devices would have added 512 transistors to the whole-path read. The ladder's 85
+switches are single fingers for the same reason (the tap switches stand beside their taps, the 48 um group
+switches lie along x in two rows over them). Their source and drain strips are doubled on Metal2 and
+Metal3, so that the current along a long finger drops alike in every code.
 
 .. figure:: fl_sa_layout.png
 
    fl_sa, drawn and extracted.
 
-The drawn cell has no DRC error in the kit's deck and matches its schematic in LVS (29 devices, 10 ports). The
-project's own script measures 3.35 um as the largest distance from N+ outside NWell to a substrate tie (LU.b,
-at most 20 um) and no short space beside wide metal. Its extracted wiring adds 18.8 fF to each latch node, and
-la and lb agree within 0.0005 fF in total.
+.. figure:: fl_cell_layout.png
+
+   fl_cell, the pair tile (A units top left and bottom right).
+
+.. figure:: fl_array_layout.png
+
+   fl_array, 16 x 8 tiles in their dummy ring.
+
+.. figure:: fl_ladder_layout.png
+
+   fl_ladder, the string in the middle, rail a's stacks above and rail b's below, the decoder at the right.
+
+Figures of the drawn blocks from their extractions and from the project's measurements on the GDS:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 36
+
+   * - Figure
+     - Value
+     - Source
+   * - fl_sa: wiring on each latch node, la against lb
+     - 18.8 fF, 0.0005 fF apart
+     - sabalance
+   * - fl_cell: wiring on each midpoint, mida against midb
+     - 0.750 fF, 0.000 fF apart
+     - cellbalance
+   * - fl_cell: A midpoint minus B midpoint without mismatch, tt
+     - 1.6e-11 mV
+     - celltile
+   * - fl_array: wiring on each bitline (all 16 alike), of which the tiles carry
+     - 15.61 fF, 15.45 fF
+     - tools/array_wires.py
+   * - fl_array: column line, row line, skew rails a and b
+     - 149.7 fF, 105.1 fF, 527.6 and 522.7 fF
+     - tools/array_wires.py
+   * - fl_ladder: tap path, rail a and b, codes 0 to 31
+     - 3.39 to 4.29 Ohm, zero stacks 3.90 Ohm
+     - tap_paths
+   * - fl_ladder: largest change of Ra - Rb between adjacent codes
+     - 0.486 Ohm (codes -1 and 0)
+     - tap_paths (ladder_tap_path, at most 2 Ohm)
+   * - fl_ladder: largest departure of a rail step from the mean, tt
+     - 0.0089
+     - ladderstep (ladder_drawn_step, at most 0.05)
+   * - LU.b, largest distance to a substrate tie: fl_sa, fl_cell, fl_array, fl_ladder
+     - 3.35, 1.63, 1.63, 8.66 um
+     - kitrules (at most 20 um)
+   * - short spaces beside wide metal, every block
+     - 0
+     - kitrules
+
+The tap path's resistance sums the squares of every strap and the contacts and vias from the rail's port
+through the group switch and the tap switch to the string's tap, with the typical values of the kit's extraction
+deck (Metal1 0.110 Ohm/sq, Metal2 to Metal5 0.088 Ohm/sq, contact 17 Ohm, via 9 Ohm). At ff_hot 1 Ohm between
+adjacent codes' paths moves a step by about 1.9 %, so the drawn ladder's 0.49 Ohm moves it by under 1 %. The
+planted extra via gives 10.9 Ohm. Square counting is exact on straps but not across the wide rail, where it
+overstates how much a group switch's position along the rail costs (0.46 to 0.85 Ohm where a finite-difference
+model of the rail sheet, run outside the project while drawing, gave 0.03 to 0.22 Ohm), so the figure errs
+high.
 
 Not verified
 ------------
 
-- Only fl_sa is drawn. Every other block is a schematic with estimated wire loads, and fl_seq is routed by
-  the stock flow but not simulated with its extracted parasitics.
+- fl_sa, the pair tile, the array and the ladder are drawn. fl_colmux, fl_phase and the decoders are
+  schematics with estimated wire loads, the wires between blocks are estimates, and the macro is not drawn.
+  fl_seq is routed by the stock flow but not simulated with its extracted parasitics.
+- Extraction is capacitance only. The ladder's tap-path resistance is summed from the drawn squares,
+  contacts and vias by the project's own script. The resistance of the long switch fingers' strips and of
+  the skew rails in the array (about 22 Ohm of Metal3 from row 0 to the strap, by hand from the drawn
+  widths, alike for both rails) is not simulated.
 - The whole path reads on transistors at every corner, but only 16 reads a corner and at one die of mismatch.
   ``make die`` reads all 128 bits of one die at tt only.
 - The sampled noise of the network is an estimate from .noise, because ngspice has no periodic noise analysis

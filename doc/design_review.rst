@@ -178,8 +178,8 @@ Review of the helper data
 -------------------------
 
 A third review read the plan's sections on the helper data and on the drawn tile, array and ladder against the
-built project, with a short draw of 16 synthetic dies. Its finding on the drawn blocks (R16) belongs to the next
-item of the plan.
+built project, with a short draw of 16 synthetic dies. Its finding on the drawn blocks (R16) is covered by the
+drawn tile, array and ladder.
 
 .. list-table::
    :header-rows: 1
@@ -215,8 +215,13 @@ item of the plan.
      - Capacitance-only extraction cannot see the ladder's tap-path resistance, and a single-row tile cannot
        mirror.
      - likely miss of the ladder steps on silicon
-     - Drawn tile, array and ladder, each path measured on the GDS.
-     - the next item of the plan; pending as ``drawn_blocks``
+     - The tile is a two-row cross-quad (A A B B over B B A A) whose left half is drawn once and mirrored.
+       Every code's tap path in the ladder is drawn alike (one drawing of each tap switch with its straps and
+       vias, moved by the pitch, each group switch in the middle of its node, wide rails), and
+       tools/tap_paths.py sums each path's squares, contacts and vias on the GDS with the kit's values.
+     - ladder_tap_path (0.486 Ohm against 2 Ohm), the planted fault tap_path_extra_via (10.9 Ohm), the tile's
+       rows cell_tile_difference and cell_tile_balance (signoff/cell.toml), and the locked ladder rows on the
+       extracted ladder, in the clean-clone run of Sign-off run times
    * - R17
      - T moves by half a code per mV of offset drift, so a window wide enough for one die accepts most others,
        and one flipped mask bit keeps a bit that errs half the time.

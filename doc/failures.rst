@@ -193,6 +193,74 @@ at tt, ss_cold and ff_hot, with inputs of +1 and -1 mV and no mismatch.
        strip's area to one device and none to the other, whose junction area the model then made up.
      - No la or lb strip is shared, and the dummies sit on the tail net. No la or lb terminal of the
        extraction has a zero area.
+   * - fl_cell layout
+     - DRC M2.d (Metal2 area at least 0.144 um2) on the access device's source, where Via1 and Via2 land.
+     - Two 0.29 um landings make only 0.084 um2 of Metal2.
+     - A 0.4 x 0.4 um Metal2 landing.
+   * - fl_array layout
+     - The project's wide-metal measurement found 15 Metal1 spaces under 0.22 um in the array and none in the
+       tile.
+     - Each tile's 0.5 um vdd rail lay 0.2 um from the next tile's 0.6 um vss rail, which is wider than
+       0.3 um.
+     - The tile 0.05 um taller, for a space of 0.25 um.
+   * - fl_cell, fl_ladder
+     - The extracted tile had ten transistors where the schematic has six, and the extracted ladder 820
+       where the schematic has 273, so the whole-path read took 95 s instead of 77 s for 400 ns at tt and the
+       ladder's own bench 23 to 28 s instead of 6.7 s.
+     - Magic extracts every finger of a multi-finger device as its own transistor, while a schematic device
+       with ng fingers is one PSP instance.
+     - The headers, footers, tap and group switches and the string enable are single fingers of the same
+       width and length in the schematics and the layouts. The extracted ladder then has 289 transistors
+       (16 more from the kit's nor2_2 decoder cells) and its bench takes 7.4 to 7.7 s.
+   * - read path, extracted
+     - With the tile and the ladder extracted, one operating point of the model bench at fs_cold (sample 4,
+       code -1, string top 0.65 V) returned NaN in source stepping, and the whole-path read at ff_hot
+       stopped at 1.203 us with its time step collapsed at the clock node (clean-clone run of commit 00d2d15).
+     - Magic leaves every drawn resistor's body as a floating node tied to ground through 1e15 Ohm, eight
+       in each tile, and the idle cells' dividers float behind their off switches.
+     - Every node gets 1e12 Ohm to ground (rshunt, about 1 pA at 1 V) in the configurations of the drawn
+       blocks. The failing operating point then converged, and the same input difference came out within
+       2 nV of a netlist without the floating nodes; the read at ff_hot ran to its end.
+   * - fl_ladder
+     - With the drawn blocks extracted the clean-clone run of commit 00d2d15 took 185.7 CPU-min and 30 min
+       of wall time, against 150 and 30, with trim at 70.0, the model at 50.2 and the read at 25.4 CPU-min.
+     - A PSP transistor costs about 4.3 us an evaluation against 0.8 us for an r3_cmc resistor, and the
+       ladder held 289 of the 545 transistors of the reduced path, most of them its decoder (eight groups of
+       four taps on each rail, with an and2 for every group line), all static during a decision.
+     - Four groups of eight taps on each rail: eight nor3 low-bit lines, and four nor3 group lines on each
+       rail that take the side's zero line as their third input. The ladder has 201 transistors, the same
+       switch stack and string.
+   * - fl_ladder layout
+     - DRC Slt.c.M4 on the Metal4 rail over the tap band.
+     - The rail was 38 um wide, and Metal4 wider than 30 um needs slits.
+     - The rail is held to 29.5 um and doubled on Metal5.
+   * - fl_ladder layout
+     - DRC V2.a (Via2 width) on the trim0 track of the redrawn decoder.
+     - Two Via2 cuts of one net, one from each cell row facing the channel, sat 12 nm apart and merged into one
+       oversized cut.
+     - Pins of one net that close share a single cut.
+   * - array line loads
+     - tools/array_wires.py refused the column lines: 151.5 fF in the array against 156.5 fF for its 16 tiles
+       extracted alone.
+     - A tile alone sees about 1 fF more of its column line to vss than in the array, where the neighbouring
+       tiles shield it and the line couples to the row lines instead. The tool allowed 0.5 fF of that.
+     - A line whose tiles alone exceed the array's total by up to a tenth of it gets no load of its own, and
+       the table keeps both totals; more than that is refused as a broken net.
+   * - tap-path measurement
+     - Every rail-a path came out alike wherever its group switch sat along the rail.
+     - The rail's top edge was also the block's edge, and the measurement took every block edge of the rail
+       as its port.
+     - The port is taken only on the block edge nearest the rail's label.
+   * - tap-path measurement
+     - klayout.pex's tesselation at 1 um2 gave equal resistances along a group node and 0.12 Ohm between
+       mirror-image paths.
+     - The mesh's cells did not follow the straps.
+     - Square counting on the straps, which is exact there and gives mirror images equal values.
+   * - tap-path measurement
+     - The measurement of the single-finger ladder took 3 min 20 s and its tests 6.5 min.
+     - A dense elimination is cubic in the nodes, and the wider rail made about 5,000 of them.
+     - Nodes are eliminated in an order that keeps the fill small, updating only each pivot's neighbours
+       (about 7 s, the same results to three decimals).
 
 Extraction
 ----------

@@ -3,9 +3,9 @@
 python3 layout/fl_ladder.py build/gds/fl_ladder.gds
 
 The tap string runs along x with tap k at x = k * PITCH. Rail a's tap switches stand above it, each a single
-finger along y beside its own tap, and its group switches lie above them as single fingers along x in three rows.
-Rail b's side is the same cell mirrored about y = 0. The decoder sits at the right end of the string. Units are
-um.
+finger along y beside its own tap, and its group switches lie above them as single fingers along x in two rows.
+Rail b's side is the same cell mirrored about y = 0. Right of the string, the upper string stands across the band
+and the decoder's rows sit above and below it. Units are um.
 """
 
 import sys
@@ -17,57 +17,70 @@ import numpy
 from fl_sa import Kit, label, pad, place, rect, snap
 
 TAPS = 32
+GROUP = 8
 PITCH = 4.5
 BAND = 10.0
 PLATE = 1.51
 ACTIV = 0.81
-
-# rail a side, bottom to top
-LO_Y = [10.8 + 0.5 * i for i in range(6)]
-PLATE_TOP = 13.4
-TAP_Y = 14.4
-TAP_WIDTH = 24.0
-STRIP = (38.85, 39.25)
-BUS = (38.65, 40.55)
-GROUP_PITCH = 3.7
-SELECT_Y = [BUS[1] + 0.45 + GROUP_PITCH * row for row in range(3)]
-GROUP_Y = [y + 1.95 for y in SELECT_Y]
-TOP = GROUP_Y[-1] + 1.4
-RAIL_BOTTOM = 39.6
 TRACK = 0.5
 GAP = 0.55
 CELL_HEIGHT = 3.78
 
+# rail a side, bottom to top: the low-bit lines and the zero stack's line, the tap switches, the substrate strip
+# under the group nodes' buses, and two rows of group switches each over its channel of select lines
+LO_Y = [10.8 + TRACK * i for i in range(9)]
+TAP_Y = LO_Y[-1] + 1.1
+PLATE_TOP = TAP_Y - 1.0
+TAP_WIDTH = 24.0
+TAP_TOP = TAP_Y + TAP_WIDTH
+STRIP = (TAP_TOP + 0.45, TAP_TOP + 0.85)
+BUS = (TAP_TOP + 0.25, TAP_TOP + 2.15)
+GROUP_PITCH = 3.7
+SELECT_Y = [BUS[1] + 0.45 + GROUP_PITCH * row for row in range(2)]
+GROUP_Y = [y + 1.95 for y in SELECT_Y]
+TOP = GROUP_Y[-1] + 1.4
+RAIL_BOTTOM = BUS[0] - 0.5
+
 # group switches, group -1 being the zero stack, whose one tap is column -1
-GROUPS = range(-1, 8)
+# groups 0 and 2 take the lower row, and groups 1 and 3 and the zero stack the upper one. Each riser stands at the
+# middle of its node and meets its switch FEED from the switch's left end, so that the upper row's risers pass
+# between the lower row's switches. The zero stack's riser stands left of group 0's node and meets its switch
+# nearer the end, which keeps that switch clear of group 1's without widening the block.
+GROUPS = range(-1, TAPS // GROUP)
 GROUP_WIDTH = 48.0
-GROUP_START = 3.5
 RISER = 6.0
+FEED = 16.0
+ZERO_X = -5.0
+ZERO_FEED = 8.4
 
-# decoder rows in the rail a side, and the rail b side's one row mirrored
-ROW1_Y = 13.6
-CH1_Y = ROW1_Y + CELL_HEIGHT + GAP
-ROW2_Y = CH1_Y + 9 * TRACK + GAP
-CH2_Y = ROW2_Y + CELL_HEIGHT + GAP
-ROW3_Y = CH2_Y + 6 * TRACK + GAP
-JOG_Y = ROW3_Y + CELL_HEIGHT + GAP + TRACK
-ZERO_Y = JOG_Y + 3 * TRACK
-
-X_LEFT = -15.5
-TRACK_END = 147.0
-DECODER_X = 147.0
-UPPER_X = 147.0
-UPPER_Y = [6.0, 2.0, -2.0, -6.0]
-VSS_X = DECODER_X + 30.5
-VDD_X = DECODER_X + 31.3
-JOG_X = DECODER_X + 26.5
-X_RIGHT = 179.5
+X_LEFT = -14.6
 ENABLE_X = -8.85
+EN_Y = 0.0
 
-# Metal4 lines left of the decoder that take gate lines across the string
-RISERS = ["lo0", "lo1", "lo2", "lo3", "zeroa", "zerob", "en", "sideb"]
+# Metal4 lines right of the string that take gate lines between the decoder's halves and out to the switches
+RISERS = ["zeroa", "zerob", "trim3", "t3b", "trim4", "t4b", "en"]
 RISER_X = 142.6
 RAIL_RIGHT = RISER_X - 0.8
+ZERO_TOP = RAIL_BOTTOM - 1.0
+DECODER_X = RISER_X + TRACK * len(RISERS) + 0.1
+VSS_X = DECODER_X + 13.1
+VDD_X = DECODER_X + 13.9
+X_RIGHT = DECODER_X + 14.4
+
+# upper string, four standing units from the tap 31 end to vtop
+UPPER_X = [DECODER_X + 0.3 + 2.0 * i for i in range(4)]
+UPPER_Y = -15.7
+
+# decoder rows by the y of their cells' origin, and the channels between them
+A1_Y = 17.4 + CELL_HEIGHT
+C1_Y = A1_Y + GAP
+A2_Y = C1_Y + 5 * TRACK + GAP
+C2_Y = A2_Y + CELL_HEIGHT + GAP
+A3_Y = C2_Y + 4 * TRACK + GAP
+D1_Y = -16.9
+B1_Y = D1_Y - 2 * TRACK - GAP
+D2_Y = B1_Y - CELL_HEIGHT - GAP
+B2_Y = D2_Y - 7 * TRACK - GAP
 
 
 def column(k):
@@ -75,41 +88,23 @@ def column(k):
 
 
 def group_center(g):
-    return column(4 * g) + 1.5 * PITCH
+    if g < 0:
+        return ZERO_X
+    return column(GROUP * g) + (GROUP - 1) / 2 * PITCH
 
 
 def group_row(g):
-    return (g + 1) % 3
+    return 0 if g >= 0 and g % 2 == 0 else 1
 
 
 def group_start(g):
-    return column(4 * g) + GROUP_START
+    return group_center(g) - (ZERO_FEED if g < 0 else FEED)
 
 
 def select_track(g):
     """Group g's select line in the channel under its row."""
-    return SELECT_Y[group_row(g)] + TRACK * ((g + 1) // 3)
-
-
-def select_pin(g):
-    """x of the decoder pin that drives group g's select."""
-    if g < 0:
-        return DECODER_X + PINS["sg13g2_inv_1"]["Y"][0]
-    return DECODER_X + 4.32 + 2.4 * g + PINS["sg13g2_and2_1"]["X"][0]
-
-
-def select_x(g):
-    """Where group g's select comes up from the decoder: at its pin, unless a switch of a lower row lies over
-    the pin, in which case the line jogs right along JOG_Y first."""
-    x = select_pin(g)
-    below = [h for h in GROUPS if group_row(h) < group_row(g)]
-    if any(group_start(h) - 1.0 < x < group_start(h) + GROUP_WIDTH + 1.0 for h in below):
-        return JOG_X
-    return x
-
-
-def select_landing(g):
-    return JOG_Y if select_x(g) == JOG_X else select_track(g)
+    row = [h for h in GROUPS if group_row(h) == group_row(g)]
+    return SELECT_Y[group_row(g)] + TRACK * row.index(g)
 
 
 def via_row(cell, cut, x0, x1, y):
@@ -148,12 +143,13 @@ def hline(cell, layer, x0, x1, y, width=0.2):
     rect(cell, layer, min(x0, x1) - 0.145, y - width / 2, max(x0, x1) + 0.145, y + width / 2)
 
 
-def gate_stack(cell, x, y):
-    """Metal1 to Metal3 over a gate contact, the Metal3 pad being the start of a jumper."""
+def gate_stack(cell, x, y, upper=True):
+    """Metal1 to Metal2 over a gate contact, and on to a Via2 under the start of a Metal3 jumper when upper."""
     pad(cell, "Metal1", x, y, 0.32, 0.32)
     pad(cell, "Via1", x, y, 0.19, 0.19)
     pad(cell, "Metal2", x, y, 0.4, 0.4)
-    pad(cell, "Via2", x, y, 0.19, 0.19)
+    if upper:
+        pad(cell, "Via2", x, y, 0.19, 0.19)
 
 
 def jumper(cell, x, y, track):
@@ -162,7 +158,7 @@ def jumper(cell, x, y, track):
     pad(cell, "Via2", x, track, 0.19, 0.19)
 
 
-def standing(cell, kit, x0, y0, width, gate_side):
+def standing(cell, kit, x0, y0, width, gate_side, upper=True):
     """A single-finger nmos along y with its Activ corner at (x0, y0), the source strip left of the gate and
     the drain strip right of it. The gate's contact lies right of the device below (gate_side -1) or above
     (+1) it. Returns the contact point."""
@@ -172,7 +168,7 @@ def standing(cell, kit, x0, y0, width, gate_side):
     rect(cell, "GatPoly", x0 + 0.34, min(near, far), x0 + 1.46, max(near, far))
     gate = (x0 + 1.31, edge + gate_side * 0.4)
     pad(cell, "Cont", *gate, 0.16, 0.16)
-    gate_stack(cell, *gate)
+    gate_stack(cell, *gate, upper)
     return gate
 
 
@@ -193,20 +189,19 @@ def tap_switch(cell, kit, k):
     """Tap k's switch, drawn alike at every tap, with a substrate tie on its left. The source strip joins the
     tap's plate at the foot and the drain strip rises to the group node's bus."""
     x = column(k)
-    top = TAP_Y + TAP_WIDTH
     gate = standing(cell, kit, x - ACTIV / 2, TAP_Y, TAP_WIDTH, -1)
-    jumper(cell, *gate, LO_Y[4] if k < 0 else LO_Y[k % 4])
+    jumper(cell, *gate, LO_Y[-1] if k < 0 else LO_Y[k % GROUP])
 
     # the selected cell's current runs along both 24 um strips, so each is widened on Metal1 and doubled on
     # Metal2 and Metal3, which holds the strips' share of the path near half an ohm at every tap
-    rect(cell, "Metal1", x - 1.1, PLATE_TOP - 0.4, x - 0.175, top)
-    rect(cell, "Metal1", x + 0.175, TAP_Y, x + 1.0, top)
+    rect(cell, "Metal1", x - 1.1, PLATE_TOP - 0.4, x - 0.175, TAP_TOP)
+    rect(cell, "Metal1", x + 0.175, TAP_Y, x + 1.0, TAP_TOP)
     for layer in ("Metal2", "Metal3"):
-        rect(cell, layer, x - 1.1, TAP_Y + 0.05, x - 0.125, top)
+        rect(cell, layer, x - 1.1, TAP_Y + 0.05, x - 0.125, TAP_TOP)
         rect(cell, layer, x + 0.125, TAP_Y + 0.05, x + 1.1, BUS[1])
     for cut in ("Via1", "Via2"):
-        via_column(cell, cut, x - 0.64, TAP_Y, top)
-        via_column(cell, cut, x + 0.6, TAP_Y, top)
+        via_column(cell, cut, x - 0.64, TAP_Y, TAP_TOP)
+        via_column(cell, cut, x + 0.6, TAP_Y, TAP_TOP)
 
     tie = x - PITCH / 2
     rect(cell, "Activ", tie - 0.18, TAP_Y, tie + 0.18, STRIP[1])
@@ -216,37 +211,31 @@ def tap_switch(cell, kit, k):
 
 
 def group_switch(cell, kit, g):
-    """Group g's switch in its row, its node's bus over the tap switches, and the riser between them. The
-    risers of the next two groups pass through the switch's Metal3 in two gaps, which every group switch has
-    whether crossed or not."""
+    """Group g's switch in its row, its node's bus over the tap switches, and the riser between them."""
     x0, y0 = group_start(g), GROUP_Y[group_row(g)]
     x1 = x0 + GROUP_WIDTH
     gate = lying(cell, kit, x0, y0)
     jumper(cell, *gate, select_track(g))
 
-    # the riser feeds the 48 um source strip at one end, so the strip is widened on Metal1 and doubled on
-    # Metal2 and Metal3 to hold its share of the path near 0.6 Ohm, while the drain strip reaches the rail
-    # through Via1 to Via3 all along
+    # the riser feeds the 48 um source strip a third of the way along, and the strip is widened on Metal1 and
+    # doubled on Metal2 and Metal3, while the drain strip reaches the rail through Via1 to Via3 all along
     rect(cell, "Metal1", x0, y0 - 0.6, x1, y0 + 0.23)
     rect(cell, "Metal2", x0, y0 - 0.6, x1, y0 + 0.2)
+    rect(cell, "Metal3", x0, y0 - 0.6, x1, y0 + 0.2)
     via_row(cell, "Via1", x0, x1, y0 - 0.2)
+    via_row(cell, "Via2", x0, x1, y0 - 0.2)
     rect(cell, "Metal1", x0, y0 + 0.58, x1, y0 + 1.4)
     rect(cell, "Metal2", x0, y0 + 0.6, x1, y0 + 1.4)
-    via_row(cell, "Via1", x0, x1, y0 + 1.0)
-    gaps = [group_center(g + n) for n in (1, 2)]
-    edges = [x0] + [edge for center in gaps for edge in (center - RISER / 2 - 0.3, center + RISER / 2 + 0.3)]
-    for left, right in zip(edges[::2], edges[1::2] + [x1]):
-        rect(cell, "Metal3", left, y0 - 0.6, right, y0 + 0.2)
-        via_row(cell, "Via2", left, right, y0 - 0.2)
-        rect(cell, "Metal3", left, y0 + 0.6, right, y0 + 1.35)
-        via_row(cell, "Via2", left, right, y0 + 1.0)
-        via_row(cell, "Via3", left, right, y0 + 1.0)
+    rect(cell, "Metal3", x0, y0 + 0.6, x1, y0 + 1.35)
+    for cut in ("Via1", "Via2", "Via3"):
+        via_row(cell, cut, x0, x1, y0 + 1.0)
 
-    # group node
+    # group node, eight taps wide with its riser at the middle
     center = group_center(g)
-    first = column(4 * g)
-    last = column(-1) if g < 0 else first + 3 * PITCH
-    left, right = (center - RISER / 2, last + 1.7) if g < 0 else (first - 1.7, last + 1.7)
+    if g < 0:
+        left, right = center - RISER / 2, column(-1) + 1.7
+    else:
+        left, right = column(GROUP * g) - 1.7, column(GROUP * g + GROUP - 1) + 1.7
     for layer in ("Metal2", "Metal3"):
         rect(cell, layer, left, BUS[0], right, BUS[1])
     for y in numpy.arange(BUS[0] + 0.3, BUS[1] - 0.2, 0.5):
@@ -254,10 +243,14 @@ def group_switch(cell, kit, g):
     rect(cell, "Metal3", center - RISER / 2, BUS[0], center + RISER / 2, y0 + 0.2)
 
 
+def rail_end():
+    return max(group_start(g) + GROUP_WIDTH for g in GROUPS) + 0.5
+
+
 def rail(cell):
     """The rail on Metal4 and Metal5, joined by a grid of Via4. Each part stays under the kit's 30 um width
     that would need slits."""
-    parts = [(X_LEFT, TOP - 29.5, RAIL_RIGHT), (RAIL_RIGHT, RAIL_BOTTOM, group_start(7) + GROUP_WIDTH)]
+    parts = [(X_LEFT, TOP - 29.5, RAIL_RIGHT), (RAIL_RIGHT, RAIL_BOTTOM, rail_end())]
     for x0, y0, x1 in parts:
         for layer in ("Metal4", "Metal5"):
             rect(cell, layer, x0, y0, x1, TOP)
@@ -267,31 +260,12 @@ def rail(cell):
 
 
 def side(kit):
-    """Rail a's half: tap switches, group switches with their nodes, the rail, the gate lines and a substrate
-    strip."""
+    """Rail a's half: tap switches, group switches with their nodes, the rail and a substrate strip."""
     cell = gdstk.Cell("fl_ladder_side")
     for k in range(-1, TAPS):
         tap_switch(cell, kit, k)
     for g in GROUPS:
         group_switch(cell, kit, g)
-
-    # low-bit lines under the tap switches, track 4 being the zero stack's
-    for i, y in enumerate(LO_Y[:5]):
-        first = column(-1 if i == 4 else i) + ACTIV / 2 + 0.5
-        hline(cell, "Metal2", first, TRACK_END, y)
-
-    # group selects in the channel under each row, from the gate to where the line comes up from the decoder
-    for g in GROUPS:
-        x = select_x(g)
-        hline(cell, "Metal2", group_start(g) - 0.45, x, select_track(g))
-        if x == JOG_X:
-            hline(cell, "Metal2", select_pin(g), x, JOG_Y)
-            pad(cell, "Via2", x, JOG_Y, 0.19, 0.19)
-            jumper(cell, x, JOG_Y, select_track(g))
-    zero = select_x(-1)
-    hline(cell, "Metal2", RISER_X + TRACK * RISERS.index("zeroa") - 0.2, zero, ZERO_Y)
-    pad(cell, "Via2", zero, ZERO_Y, 0.19, 0.19)
-    jumper(cell, zero, ZERO_Y, select_track(-1))
 
     # substrate strip over the tap switches, carried to the decoder's vss strap
     x0, x1 = ENABLE_X - 1.8, VSS_X - 0.5
@@ -320,9 +294,9 @@ def string(top, kit):
 
 def enable(top, kit):
     """The string's enable beside the foot, its source on a tie that the vss spine joining both substrate
-    strips runs through."""
+    strips runs through. Its gate line runs along the band to the decoder."""
     x0 = ENABLE_X
-    gate = standing(top, kit, x0, -BAND, 2 * BAND, 1)
+    gate = standing(top, kit, x0, -BAND, 2 * BAND, 1, upper=False)
     rect(top, "Metal1", x0 + 0.58, -BAND, column(-1) - PLATE + 0.1, BAND)
     tie = (x0 - 1.8, x0 - 1.1)
     rect(top, "Metal1", tie[0], -BAND, x0 + 0.23, BAND)
@@ -330,28 +304,32 @@ def enable(top, kit):
     rect(top, "pSD", tie[0] - 0.1, -BAND - 0.1, tie[1] + 0.1, BAND + 0.1)
     contact_column(top, sum(tie) / 2, -BAND, BAND)
     rect(top, "Metal1", tie[0], -STRIP[1], tie[1], STRIP[1])
-    jumper(top, *gate, LO_Y[5])
-    hline(top, "Metal2", gate[0], RISER_X + TRACK * RISERS.index("en"), LO_Y[5])
+    vline(top, "Metal2", gate[0], gate[1], EN_Y)
+    return gate[0]
 
 
 def upper(top, kit):
-    """The upper string as four horizontal units, joined end to end from vtop down to tap 31."""
+    """The upper string as four standing units beside the dummy at tap 31, joined end to end from tap 31 up
+    to vtop, which leaves on Metal2 for the right edge."""
     unit = kit.device("rppd", w="1u", l="31.4u")
-    for y in UPPER_Y:
-        top.add(gdstk.Reference(unit, (UPPER_X, y + 0.5), rotation=-numpy.pi / 2))
-    left, right = UPPER_X - 0.43, UPPER_X + 31.53
-    rect(top, "Metal1", right, UPPER_Y[1] - 0.48, right + 0.3, UPPER_Y[0] + 0.48)
-    rect(top, "Metal1", left, UPPER_Y[2] - 0.48, left + 0.3, UPPER_Y[1] + 0.48)
-    rect(top, "Metal1", right, UPPER_Y[3] - 0.48, right + 0.3, UPPER_Y[2] + 0.48)
-    rect(top, "Metal1", column(TAPS) + PLATE - 0.1, UPPER_Y[3] - 0.48, left + 0.3, UPPER_Y[3] + 0.48)
-    pad(top, "Via1", left + 0.15, UPPER_Y[0], 0.19, 0.19)
-    hline(top, "Metal2", left + 0.15, X_RIGHT - 0.2, UPPER_Y[0], width=0.4)
+    for x in UPPER_X:
+        place(top, unit, x, UPPER_Y)
+    low = (UPPER_Y - 0.43, UPPER_Y - 0.13)
+    high = (UPPER_Y + 31.53, UPPER_Y + 31.83)
+    rect(top, "Metal1", column(TAPS) + PLATE - 0.5, low[0], column(TAPS) + PLATE, -BAND + 0.02)
+    rect(top, "Metal1", column(TAPS) + PLATE - 0.5, low[0], UPPER_X[0] + 0.98, low[1])
+    rect(top, "Metal1", UPPER_X[0] + 0.02, high[0], UPPER_X[1] + 0.98, high[1])
+    rect(top, "Metal1", UPPER_X[1] + 0.02, low[0], UPPER_X[2] + 0.98, low[1])
+    rect(top, "Metal1", UPPER_X[2] + 0.02, high[0], UPPER_X[3] + 0.98, high[1])
+    x = UPPER_X[3] + 0.5
+    pad(top, "Via1", x, sum(low) / 2, 0.19, 0.19)
+    hline(top, "Metal2", x, X_RIGHT - 0.3, sum(low) / 2, width=0.3)
+    return sum(low) / 2
 
 
 # decoder: cell kinds with pin points (x, y inside the cell)
 PINS = {
     "sg13g2_inv_1": {"A": (0.468, 1.685), "Y": (0.97, 2.6), "Y_low": (0.97, 1.2)},
-    "sg13g2_nor2_2": {"A": (0.94, 1.685), "B": (1.96, 1.685), "Y": (1.935, 2.47)},
     "sg13g2_nor3_1": {"A": (0.48, 1.68), "B": (1.44, 1.68), "C": (1.92, 1.68), "Y": (1.2, 2.52)},
     "sg13g2_and2_1": {"A": (0.44, 0.68), "B": (0.975, 1.65), "X": (2.025, 2.65)},
 }
@@ -361,43 +339,61 @@ def tracks(first, names, step=TRACK):
     return {name: first + step * i for i, name in enumerate(names)}
 
 
-def decoder_rows():
-    """Rows as (base y, orientation, cells), orientation 1 upright, -1 upside down, 0 mirrored into rail b's
-    side. Each cell is (kind, x, {pin: net}); an inverter output pin named Y_low is taken low in the cell."""
-    row1 = [("sg13g2_inv_1", 0.0, {"A": "trim0", "Y": "t0b"}), ("sg13g2_inv_1", 1.44, {"A": "trim1", "Y": "t1b"})]
-    for j in range(4):
-        pins = {"A": "t0b" if j & 1 else "trim0", "B": "t1b" if j & 2 else "trim1", "Y": f"lo{j}"}
-        row1.append(("sg13g2_nor2_2", 2.88 + 2.88 * j, pins))
-    row2 = [("sg13g2_inv_1", 1.44 * n, {"A": f"trim{n + 2}", "Y_low": f"t{n + 2}b"}) for n in range(3)]
-    for g in range(8):
-        pins = {"A": "t2b" if g & 1 else "trim2", "B": "t3b" if g & 2 else "trim3",
-                "C": "t4b" if g & 4 else "trim4", "Y": f"hi{g}"}
-        row2.append(("sg13g2_nor3_1", 4.32 + 2.4 * g, pins))
-    row3 = [("sg13g2_inv_1", 0.0, {"A": "sidea", "Y": "zeroa"}),
-            ("sg13g2_inv_1", 1.44, {"A": "sideb", "Y_low": "zerob"})]
-    row3 += [("sg13g2_and2_1", 4.32 + 2.4 * g, {"A": f"hi{g}", "B": "sidea", "X": f"ha{g}"}) for g in range(8)]
-    row3 += [("sg13g2_inv_1", 23.52, {"A": "trim5", "Y_low": "t5b"}),
-             ("sg13g2_and2_1", 24.96, {"A": "en", "B": "t5b", "X": "sidea"}),
-             ("sg13g2_and2_1", 27.36, {"A": "en", "B": "trim5", "X": "sideb"})]
-    row4 = [("sg13g2_and2_1", 4.32 + 2.4 * g, {"A": f"hi{g}", "B": "sideb", "X": f"hb{g}"}) for g in range(8)]
-    return [(ROW1_Y, -1, row1), (ROW2_Y, 1, row2), (ROW3_Y, 1, row3), (ROW3_Y, 0, row4)]
-
-
 def channels():
-    """Gate-line tracks around each decoder row, below and above it. Tracks reached from the row below come
-    first, so that stubs from the two rows of a channel never overlap. The group selects land on their own
-    lines in the switch rows' channels, or on the jog."""
-    lo_a = tracks(LO_Y[0], ["lo0", "lo1", "lo2", "lo3"])
-    ch1 = tracks(CH1_Y, ["t0b", "t1b", "trim0", "trim1", "t2b", "t3b", "t4b", "trim2", "trim3", "trim4"])
-    ch2 = tracks(CH2_Y, ["hi", "sidea", "sideb", "en", "t5b", "trim5", "zerob"])
-    ha = {f"ha{g}": select_landing(g) for g in range(8)}
-    ha["zeroa"] = ZERO_Y
-    hb = {f"hb{g}": -select_landing(g) for g in range(8)}
-    ch2b = {"hi": -CH2_Y, "sideb": -CH2_Y - TRACK}
-    return [(lo_a, ch1), (ch1, ch2), (ch2, ha), (hb, ch2b)]
+    """Gate-line tracks by channel. Where two rows face one channel, the order keeps the stubs of the row below
+    from overlapping those of the row above at any shared x."""
+    lo_a = {f"lo{j}": LO_Y[j] for j in range(GROUP)}
+    lo_a["zeroa"] = LO_Y[-1]
+    lo_b = {f"lo{j}": -LO_Y[j] for j in range(GROUP)}
+    lo_b["zerob"] = -LO_Y[-1]
+    select_a = {f"ha{g}": select_track(g) for g in GROUPS if g >= 0}
+    select_a["zeroa"] = select_track(-1)
+    select_b = {f"hb{g}": -select_track(g) for g in GROUPS if g >= 0}
+    select_b["zerob"] = -select_track(-1)
+    return {
+        "lo_a": lo_a,
+        "lo_b": lo_b,
+        "c1": tracks(C1_Y, ["trim2", "t1b", "trim1", "trim0", "t0b", "t2b"]),
+        "c2": tracks(C2_Y, ["trim3", "t3b", "trim4", "t4b", "zeroa"]),
+        "d1": tracks(D1_Y, ["en", "trim5", "t5b"], -TRACK),
+        "d2": tracks(D2_Y, ["sidea", "sideb", "trim3", "t3b", "trim4", "t4b", "zeroa", "zerob"], -TRACK),
+        "select_a": select_a,
+        "select_b": select_b,
+        "band": {"en": EN_Y},
+    }
 
 
-def stub(cell, x, y_pin, y_track):
+def decoder_rows():
+    """Rows as (origin y, orientation, channels, cells): orientation 1 upright, -1 flipped about the origin.
+    Each cell is (kind, x, {pin: net}), and each pin's stub goes to the first of the row's channels that holds
+    its net. A pin whose net is in neither starts a riser; an inverter output named Y_low is taken low in the
+    cell."""
+    a1 = [("sg13g2_inv_1", 0.0, {"A": "trim0", "Y_low": "t0b"})]
+    a2 = []
+    for j in range(4):
+        pins = {"A": "t0b" if j & 1 else "trim0", "B": "t1b" if j & 2 else "trim1"}
+        a1.append(("sg13g2_nor3_1", 1.44 + 2.4 * j, {**pins, "C": "trim2", "Y": f"lo{j}"}))
+        a2.append(("sg13g2_nor3_1", 2.4 * j, {**pins, "C": "t2b", "Y": f"lo{j + 4}"}))
+    a2 += [("sg13g2_inv_1", 9.6, {"A": "trim1", "Y_low": "t1b"}),
+           ("sg13g2_inv_1", 11.04, {"A": "trim2", "Y_low": "t2b"})]
+
+    a3 = [("sg13g2_inv_1", 0.0, {"A": "trim3", "Y_low": "t3b"}),
+          ("sg13g2_inv_1", 1.44, {"A": "trim4", "Y_low": "t4b"})]
+    b2 = [("sg13g2_inv_1", 0.0, {"A": "sidea", "Y_low": "zeroa"}),
+          ("sg13g2_inv_1", 1.44, {"A": "sideb", "Y_low": "zerob"})]
+    for g in range(4):
+        pins = {"A": "t3b" if g & 1 else "trim3", "B": "t4b" if g & 2 else "trim4"}
+        a3.append(("sg13g2_nor3_1", 2.88 + 2.4 * g, {**pins, "C": "zeroa", "Y": f"ha{g}"}))
+        b2.append(("sg13g2_nor3_1", 2.88 + 2.4 * g, {**pins, "C": "zerob", "Y": f"hb{g}"}))
+
+    b1 = [("sg13g2_inv_1", 0.0, {"A": "trim5", "Y_low": "t5b"}),
+          ("sg13g2_and2_1", 1.44, {"A": "en", "B": "t5b", "X": "sidea"}),
+          ("sg13g2_and2_1", 3.84, {"A": "en", "B": "trim5", "X": "sideb"})]
+    return [(A1_Y, -1, ["lo_a", "c1"], a1), (A2_Y, 1, ["c1", "c2"], a2), (A3_Y, 1, ["c2", "select_a"], a3),
+            (B1_Y, -1, ["d1", "d2"], b1), (B2_Y, -1, ["d2", "select_b"], b2)]
+
+
+def stub(cell, x, y_pin, y_track, cut=True):
     """Via1 on a cell pin, and Metal3 from it to a Metal2 track. The Metal2 pad runs toward the track to meet
     the layer's minimum area."""
     pad(cell, "Via1", x, y_pin, 0.19, 0.19)
@@ -407,100 +403,134 @@ def stub(cell, x, y_pin, y_track):
     else:
         rect(cell, "Metal2", x - 0.1, y_pin - 0.575, x + 0.1, y_pin + 0.145)
     vline(cell, "Metal3", x, y_pin, y_track)
-    pad(cell, "Via2", x, y_track, 0.19, 0.19)
+    if cut:
+        pad(cell, "Via2", x, y_track, 0.19, 0.19)
 
 
-def riser(cell, x, ys):
-    """Metal4 across several tracks, landing on each through Via2 and Via3."""
-    vline(cell, "Metal4", x, min(ys), max(ys))
-    for y in ys:
+def landing(cell, x, y, lower=True):
+    """Via3 from a Metal4 riser to a Metal3 pad, and Via2 on to a Metal2 track when lower."""
+    if lower:
         pad(cell, "Via2", x, y, 0.19, 0.19)
-        pad(cell, "Via3", x, y, 0.19, 0.19)
-        rect(cell, "Metal3", x - 0.1, y - 0.36, x + 0.1, y + 0.36)
+    pad(cell, "Via3", x, y, 0.19, 0.19)
+    rect(cell, "Metal3", x - 0.1, y - 0.36, x + 0.1, y + 0.36)
 
 
-def decoder(top, kit):
-    rows = decoder_rows()
-    around = channels()
+def decoder(top, kit, enable_x):
+    lines = channels()
     spans = {}
+    stubs = []
 
-    def reach(key, x):
-        low, high = spans.get(key, (x, x))
-        spans[key] = (min(low, x), max(high, x))
+    def reach(channel, net, x):
+        low, high = spans.get((channel, net), (x, x))
+        spans[(channel, net)] = (min(low, x), max(high, x))
 
     # cells, and a stub from every pin to its track in the channel beside the row
-    for (base, orientation, cells), (below, above) in zip(rows, around):
+    starts = {}
+    rails = []
+    for origin, orientation, names, cells in decoder_rows():
         for kind, offset, pins in cells:
             x = DECODER_X + offset
-            standard = kit.standard(kind)
-            if orientation == 1:
-                top.add(gdstk.Reference(standard, (snap(x), snap(base))))
-            elif orientation == -1:
-                top.add(gdstk.Reference(standard, (snap(x), snap(base + CELL_HEIGHT)), x_reflection=True))
-            else:
-                top.add(gdstk.Reference(standard, (snap(x), snap(-base)), x_reflection=True))
+            top.add(gdstk.Reference(kit.standard(kind), (snap(x), snap(origin)), x_reflection=orientation < 0))
             for pin, net in pins.items():
                 px, py = PINS[kind][pin]
-                y = {1: base + py, -1: base + CELL_HEIGHT - py, 0: -base - py}[orientation]
-                key = "hi" if net.startswith("hi") else net
-                channel = below if key in below else above
-                stub(top, x + px, y, channel[key])
-                reach((id(channel), net), x + px)
+                y = origin + orientation * py
+                channel = next((name for name in names if net in lines[name]), None)
+                if channel is None:
+                    pad(top, "Via1", x + px, y, 0.19, 0.19)
+                    rect(top, "Metal2", x + px - 0.1, y - 0.145, x + px + 0.1, y + 0.575)
+                    starts[net] = (x + px, y)
+                    continue
+                # two pins of a net a few nm apart on both sides of a channel share one cut on the track
+                track = lines[channel][net]
+                shared = any(other == net and end == track and abs(x + px - at) < 0.41
+                             for at, _, end, other in stubs)
+                stub(top, x + px, y, track, cut=not shared)
+                stubs.append((x + px, y, track, net))
+                reach(channel, net, x + px)
+        rails += [(origin, "vss"), (origin + orientation * CELL_HEIGHT, "vdd")]
 
-        # rails, carried to the supply straps
-        edges = (base, base + CELL_HEIGHT) if orientation else (-base, -base - CELL_HEIGHT)
-        for y in edges:
-            rect(top, "Metal1", TRACK_END - 1.0, y - 0.22, VDD_X + 0.3, y + 0.22)
+    # low-bit lines from the rail a side's tracks or the second row's outputs down to the rail b side's tracks,
+    # each over its own cell
+    for j in range(GROUP):
+        net = f"lo{j}"
+        if net in starts:
+            x, y = starts[net]
+        else:
+            x, y = next((x, y) for x, _, y, name in stubs if name == net)
+        for end in {y, LO_Y[j], -LO_Y[j]}:
+            landing(top, x, end)
+            stubs.append((x, end - 0.215, end + 0.215, net))
+        vline(top, "Metal4", x, y, -LO_Y[j])
+        reach("lo_a", net, x)
+        reach("lo_b", net, x)
+    check(stubs)
 
-    (lo_a, ch1), _, (ch2, ha), (hb, ch2b) = around
-
-    # each group select from its nor3 to both rails' and2, beside the cells
-    for g in range(8):
-        x = DECODER_X + 4.32 + 2.4 * g + 1.7
-        riser(top, x, [ch2["hi"], ch2b["hi"]])
-        reach((id(ch2), f"hi{g}"), x)
-        reach((id(ch2b), f"hi{g}"), x)
-
-    # lines between the two rails' sides and the gate lines of the switches, left of the decoder
-    lo_b = {f"lo{j}": -y for j, y in enumerate(LO_Y[:4])}
-    links = [(f"lo{j}", [(lo_a, f"lo{j}"), (lo_b, f"lo{j}")]) for j in range(4)]
-    links += [("zeroa", [({"zeroa": ZERO_Y}, "zeroa"), ({"zeroa": LO_Y[4]}, "zeroa")]),
-              ("zerob", [(ch2, "zerob"), ({"zerob": -LO_Y[4]}, "zerob"), ({"zerob": -ZERO_Y}, "zerob")]),
-              ("en", [(ch2, "en"), ({"en": LO_Y[5]}, "en")]),
-              ("sideb", [(ch2, "sideb"), (ch2b, "sideb")])]
-    for net, landings in links:
+    # lines between the two halves of the decoder and the gate lines of the switches, left of the decoder
+    links = {"zeroa": [("d2", "zeroa"), ("lo_a", "zeroa"), ("c2", "zeroa")],
+             "zerob": [("d2", "zerob"), ("lo_b", "zerob")],
+             "en": [("band", "en"), ("d1", "en")]}
+    for net in ("trim3", "t3b", "trim4", "t4b"):
+        links[net] = [("c2", net), ("d2", net)]
+    for net, landings in links.items():
         x = RISER_X + TRACK * RISERS.index(net)
-        riser(top, x, [channel[name] for channel, name in landings])
+        ys = [lines[channel][name] for channel, name in landings]
         for channel, name in landings:
-            if channel in (ch2, ch2b):
-                reach((id(channel), name), x)
+            landing(top, x, lines[channel][name])
+            reach(channel, name, x)
 
-    # low-bit lines from the tap switches' tracks into the decoder
-    for net in lo_a:
-        reach((id(lo_a), net), TRACK_END - 0.5)
+        # the zero stacks' selects leave the riser on Metal3 below the rail
+        if net in ("zeroa", "zerob"):
+            sign = 1 if net == "zeroa" else -1
+            ys.append(sign * ZERO_TOP)
+            landing(top, x, sign * ZERO_TOP, lower=False)
+            select = "select_a" if sign > 0 else "select_b"
+            jumper(top, x, sign * ZERO_TOP, lines[select][net])
+            reach(select, net, x)
+        vline(top, "Metal4", x, min(ys), max(ys))
 
-    # inputs reach the right edge
-    for channel in (ch1, ch2):
-        for net in channel:
-            if net.startswith("trim") or net == "en":
-                reach((id(channel), net), X_RIGHT - 0.3)
+    # tracks from the switches' gates, and inputs from the right edge
+    for j in range(GROUP):
+        reach("lo_a", f"lo{j}", column(j) + ACTIV / 2 + 0.5)
+        reach("lo_b", f"lo{j}", column(j) + ACTIV / 2 + 0.5)
+    reach("lo_a", "zeroa", column(-1) + ACTIV / 2 + 0.5)
+    reach("lo_b", "zerob", column(-1) + ACTIV / 2 + 0.5)
+    for g in GROUPS:
+        a, b = ("zeroa", "zerob") if g < 0 else (f"ha{g}", f"hb{g}")
+        reach("select_a", a, group_start(g) - 0.45)
+        reach("select_b", b, group_start(g) - 0.45)
+    reach("band", "en", enable_x)
+    inputs = {"c1": ["trim0", "trim1", "trim2"], "c2": ["trim3", "trim4"], "d1": ["trim5", "en"]}
+    for channel, nets in inputs.items():
+        for net in nets:
+            reach(channel, net, X_RIGHT - 0.3)
 
-    by_id = {id(channel): channel for channel in (lo_a, ch1, ch2, ha, hb, ch2b)}
-    for (key, net), (x0, x1) in spans.items():
-        channel = by_id[key]
-        y = channel["hi" if net.startswith("hi") else net]
-        hline(top, "Metal2", x0, x1, y)
+    for (channel, net), (x0, x1) in spans.items():
+        hline(top, "Metal2", x0, x1, lines[channel][net])
 
-    # supply straps, vss also taking both substrate strips
+    # rails, carried to the supply straps, vss also taking both substrate strips
+    for y, _ in rails:
+        rect(top, "Metal1", DECODER_X, y - 0.22, VDD_X + 0.3, y + 0.22)
     middle = sum(STRIP) / 2
-    for x, rails in ((VSS_X, [ROW1_Y + CELL_HEIGHT, ROW2_Y, ROW3_Y, -ROW3_Y, middle, -middle]),
-                     (VDD_X, [ROW1_Y, ROW2_Y + CELL_HEIGHT, ROW3_Y + CELL_HEIGHT, -ROW3_Y - CELL_HEIGHT])):
-        vline(top, "Metal3", x, min(rails), max(rails), width=0.4)
-        for y in rails:
+    straps = {"vss": (VSS_X, [middle, -middle]), "vdd": (VDD_X, [])}
+    for y, net in rails:
+        straps[net][1].append(y)
+    for x, ys in straps.values():
+        vline(top, "Metal3", x, -middle, middle, width=0.4)
+        for y in ys:
             pad(top, "Via1", x, y, 0.19, 0.19)
             pad(top, "Metal2", x, y, 0.4, 0.4)
             pad(top, "Via2", x, y, 0.19, 0.19)
-    return ch1, ch2
+    return {net: lines[channel][net] for channel, nets in inputs.items() for net in nets}
+
+
+def check(stubs):
+    """Stop on two Metal3 stubs of different nets that would touch."""
+    for i, (x, y0, y1, net) in enumerate(stubs):
+        for other_x, other_y0, other_y1, other in stubs[i + 1:]:
+            if net == other or abs(x - other_x) >= 0.41:
+                continue
+            if min(max(y0, y1), max(other_y0, other_y1)) + 0.5 > max(min(y0, y1), min(other_y0, other_y1)):
+                sys.exit(f"fl_ladder: stubs of {net} and {other} touch near x = {x:.2f}")
 
 
 def draw():
@@ -510,27 +540,25 @@ def draw():
     top.add(gdstk.Reference(half))
     top.add(gdstk.Reference(half, x_reflection=True))
     string(top, kit)
-    enable(top, kit)
-    upper(top, kit)
-    ch1, ch2 = decoder(top, kit)
+    enable_x = enable(top, kit)
+    vtop_y = upper(top, kit)
+    inputs = decoder(top, kit, enable_x)
 
     # ports, and the inner nets that the path measurement finds by name
     for text, y in (("skewa", (RAIL_BOTTOM + TOP) / 2), ("skewb", -(RAIL_BOTTOM + TOP) / 2)):
         label(top, "Metal4", text, X_LEFT + 0.5, y)
-    for net, y in list(ch1.items()) + list(ch2.items()):
-        if net.startswith("trim") or net == "en":
-            label(top, "Metal2", net, X_RIGHT - 0.4, y)
-    label(top, "Metal2", "vtop", X_RIGHT - 0.4, UPPER_Y[0])
+    for net, y in inputs.items():
+        label(top, "Metal2", net, X_RIGHT - 0.4, y)
+    label(top, "Metal2", "vtop", X_RIGHT - 0.4, vtop_y)
     label(top, "Metal3", "vdd", VDD_X, 0.0)
     label(top, "Metal3", "vss", VSS_X, 0.0)
     for k in range(TAPS):
         label(top, "Metal1", f"tap{k}" if k else "foot", column(k), 0.0)
     middle = sum(BUS) / 2
-    for g in range(8):
-        label(top, "Metal2", f"ga{g}", group_center(g), middle)
-        label(top, "Metal2", f"gb{g}", group_center(g), -middle)
-    label(top, "Metal2", "za", group_center(-1), middle)
-    label(top, "Metal2", "zb", group_center(-1), -middle)
+    for g in GROUPS:
+        a, b = ("za", "zb") if g < 0 else (f"ga{g}", f"gb{g}")
+        label(top, "Metal2", a, group_center(g), middle)
+        label(top, "Metal2", b, group_center(g), -middle)
     return top
 
 

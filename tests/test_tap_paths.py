@@ -91,6 +91,19 @@ def test_added_vias(capsys, tmp_path, base):
     assert figures["path_step_a_ohm"] == pytest.approx(2 * VIA + base["ra1_ohm"] - base["ra0_ohm"], abs=0.5)
 
 
+def test_second_group_of_eight(capsys, tmp_path):
+    # tap 8 opens the second group, whose switch sits 5 um left of it. Tap 7's 75 squares of group node and 7.5
+    # of rail become 5 and 47.5 at tap 8, and each later tap adds 10 squares of node.
+    path = tmp_path / "ladder.gds"
+    ladders.ladder(taps=12).write_gds(str(path))
+    code, figures, error = measure(capsys, path, "--taps", "12")
+    assert code == 0, error
+    for side in ("a", "b"):
+        assert figures[f"r{side}8_ohm"] - figures[f"r{side}7_ohm"] == pytest.approx(-30 * METAL2, abs=0.1)
+        assert figures[f"r{side}10_ohm"] - figures[f"r{side}9_ohm"] == pytest.approx(10 * METAL2, abs=0.02)
+        assert figures[f"path_step_{side}_ohm"] == pytest.approx(30 * METAL2, abs=0.1)
+
+
 def test_drawn_alike_rails_give_equal_paths(base):
     for k in range(6):
         assert base[f"ra{k}_ohm"] == pytest.approx(base[f"rb{k}_ohm"], abs=1e-6)
@@ -184,9 +197,9 @@ def test_missing_tap_switch(capsys, tmp_path):
 
 def test_open_strap(capsys, tmp_path):
     path = tmp_path / "ladder.gds"
-    ladders.ladder(changes={("a", 4): {"broken": True}}).write_gds(str(path))
-    error = refused(capsys, path, *TAPS)
-    assert "ga1 and tap4" in error and "open" in error
+    ladders.ladder(taps=10, changes={("a", 9): {"broken": True}}).write_gds(str(path))
+    error = refused(capsys, path, "--taps", "10")
+    assert "ga1 and tap9" in error and "open" in error
 
 
 def test_unlabelled_ladder(capsys, tmp_path):

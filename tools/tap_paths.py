@@ -48,7 +48,7 @@ RULES = KIT / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 GDS_HEADER = b"\x00\x06\x00\x02"
 EDGE_UM = 0.01
 TAPS = 32
-GROUP = 4
+GROUP = 8
 
 
 class PathError(RuntimeError):

@@ -9,6 +9,7 @@ import gdstk
 from tap_paths import LAYERS
 
 PITCH = 10.0
+GROUP = 8
 STRAP_UM = 20.0
 NODE_UM = 8.0
 RAIL_Y = 40.0
@@ -50,7 +51,7 @@ def tap_name(k):
 
 
 def group_switch_x(group):
-    return -15.0 if group is None else PITCH * 4 * group - 5.0
+    return -15.0 if group is None else PITCH * GROUP * group - 5.0
 
 
 def column(cell, x, sign, group_x, strap_width=1.0, jumper=False, broken=False, switch=True):
@@ -125,11 +126,11 @@ def ladder(taps=6, changes=None, missing=(), labels=True):
             square(top, "Cont", x, y, 0.16)
     box(top, "Metal1", -PITCH - 1.5, -0.5, -1.5, 0.5)
 
-    groups = (taps + 3) // 4
+    groups = (taps + GROUP - 1) // GROUP
     for side, sign, rail in (("a", 1, "skewa"), ("b", -1, "skewb")):
         for k in ["zero"] + list(range(taps)):
             x = -PITCH if k == "zero" else PITCH * k
-            group = None if k == "zero" else k // 4
+            group = None if k == "zero" else k // GROUP
             options = dict(changes.get((side, k), {}))
             options["switch"] = (side, k) not in missing
             column(top, x, sign, group_switch_x(group), **options)

@@ -34,18 +34,41 @@ offset. In test the sweep of TRIM finds each bit's flip point.
 The path has no feedback amplifier and no self-biased block. The bias reference and the clock come from the
 bench, so no stability or start-up row applies.
 
-## Drawn sense amplifier
+## Drawn blocks
 
-fl_sa is drawn by layout/fl_sa.py from the kit's PCells and standard cells, 14.46 x 37.99 um. The la half is
-drawn once and mirrored. Both latch pairs are two-row cross-quads with off dummies at the row ends, and la and
-lb cross the axis on two Metal2 tracks of equal length between vss shields. A substrate-tie ring surrounds the
-cell. Every port and the inner nets la, lb, hq and hqb are labelled on metal in the top cell. `make gds`
-writes build/gds/fl_sa.gds, and `make picture` draws doc/fl_sa_layout.png from it.
+The sense amplifier, the pair tile, the array and the trim ladder are drawn, each by one short Python script in
+layout/ from the kit's PCells (made one at a time through the klayout module) and, where logic is needed, the
+kit's standard cells read from its GDS. No router is used. Every port, and every inner net that a bench sets or
+probes, is labelled on metal in the top cell. `make gds` writes build/gds/, and `make picture` draws the
+pictures in doc/.
+
+| Block | Script | Size | Matching |
+|---|---|---|---|
+| fl_sa | layout/fl_sa.py | 14.46 x 37.99 um | la half drawn once and mirrored, both latch pairs two-row cross-quads with off dummies, la and lb across the axis on two equal Metal2 tracks between vss shields, a substrate-tie ring |
+| fl_cell | layout/fl_cell.py | 105.08 x 9.48 um | the pair tile: eight rhigh units along x as a two-row cross-quad (A A B B over B B A A), left half drawn once and mirrored, so every A unit, device and wire maps onto its B twin; the two chains cross the axis on two Metal2 tracks of equal length |
+| fl_array | layout/fl_cell.py | 898.48 x 162.59 um | 16 x 8 tiles at their own pitch inside a ring of 132 dummy units whose ends sit on vss; bitlines and column lines leave at the bottom, row lines at the left, the skew rails on two straps at the left |
+| fl_ladder | layout/fl_ladder.py | 175.05 x 99.10 um | one rppd string of 31 equal segments along x with a dummy at each end, rail a's switches above it and rail b's the mirror image below, each tap switch at its own tap, every tap path drawn alike |
+
+Magic extracts every finger of a multi-finger device as its own transistor, so the tile's headers and
+footers and the ladder's switches are single fingers in the schematics and the layouts, and the extracted
+blocks simulate with as many devices as their schematics (the ladder's nor2_2 decoder cells aside).
 
 ![fl_sa layout](doc/fl_sa_layout.png)
 
-The extracted netlist (capacitance only) replaces the schematic in every bench that holds fl_sa. The nets
-from fl_phase to fl_sa stay schematic and carry 5 fF each in fl_top and in the benches' fixtures.
+![fl_cell layout](doc/fl_cell_layout.png)
+
+![fl_ladder layout](doc/fl_ladder_layout.png)
+
+The extracted netlists (capacitance only) replace the schematics in every bench that holds the blocks. The
+trim bench's stand-in pair, whose every device has 81 times the area, stays a schematic. fl_array keeps the
+array's line loads beyond its tiles' own, taken from the drawn array's extraction by tools/array_wires.py into
+circuits/fl_array_wires.csv (`make wires`), which circuits/gen_array.py reads. The nets from fl_phase to fl_sa
+stay schematic and carry 5 fF each in fl_top and in the benches' fixtures.
+
+The selected cell's current flows through the ladder's tap path, which capacitance-only extraction cannot see.
+tools/tap_paths.py therefore sums each code's path on the GDS (squares of every strap, contacts and vias, with
+the typical sheet and cut resistances of the kit's extraction deck), from the rail's port through the group
+switch and the tap switch to the string's tap, and prints the largest change of Ra - Rb between adjacent codes.
 
 ## Model
 
@@ -84,7 +107,8 @@ at 10 MHz. The datasheet gives the ports, the timing and the application note.
 | saresolve, sadelay, saenergy | decks on the same fixture | sa_resolve_10mv, se_to_valid, sa_energy |
 | ladder | deck, 63 codes by DC sweep through a selected pair on the reduced path | ladder_step_low, ladder_step_high |
 | trim | command on the reduced path with a stand-in pair of 81 times the device area | trimmed_offset, trimmed_offset_sf_cold |
-| kitrules | command, tools/kit_rules.py on the drawn fl_sa | lu_b_distance, m1_wide_space, m2_m5_wide_space, wide10_space |
+| kitrules, kitrules_cell, kitrules_array, kitrules_ladder | command, tools/kit_rules.py on each drawn GDS | lu_b_distance, m1_wide_space, m2_m5_wide_space, wide10_space, each with _cell, _array and _ladder for the other blocks |
+| tappaths | command, tools/tap_paths.py on the drawn fl_ladder | ladder_tap_path |
 | model | command, agreement of the model with the transistors on the reduced path, one session a sample | model_flip_mean, model_flip_sigma |
 | stability | command, 128 pairs, the amplifier, the ladder and .noise at nine conditions in one run, the helper data on the model | bit_stability, identity_changed_bits, identity_worst_error, identity_kept_share |
 | scurve | command, 100 decisions of the extracted fl_sa with seeded noise sources at its latch devices, fitted to a Gaussian | latch_noise_under_estimate |
@@ -92,7 +116,10 @@ at 10 MHz. The datasheet gives the ports, the timing and the application note.
 | seqreset | command, fl_seq in Icarus, every output after reset | sequencer_reset |
 | seqflow | command, fl_seq through the kit's stock OpenROAD flow, slow and fast corners, 5 % derate, with its cell count and utilisation | sequencer_setup_slack, sequencer_hold_slack, sequencer_route_violations |
 | saflip | command, the extracted fl_sa driven at its own pins (signoff/sa.toml) | sa_drawn_flip |
-| sabalance | command, la against lb in the extracted netlist (signoff/sa.toml) | sa_balance_total, sa_balance_se, sa_balance_samp, sa_balance_sampb, sa_balance_dis |
+| sabalance | command, benches/balance.py, la against lb in the extracted netlist (signoff/sa.toml) | sa_balance_total, sa_balance_se, sa_balance_samp, sa_balance_sampb, sa_balance_dis |
+| celltile | deck, the extracted tile alone, selected, without mismatch (signoff/cell.toml) | cell_tile_difference |
+| cellbalance | command, benches/balance.py, mida against midb in the extracted tile (signoff/cell.toml) | cell_tile_balance |
+| ladderstep | deck, the extracted fl_ladder alone with one selected pair on its rails, 63 codes by DC sweep (signoff/ladder.toml) | ladder_drawn_step |
 
 The reduced path (benches/gen_path.py) holds the addressed pair with the other cells of its column and its row,
 fl_colmux and fl_ladder, with the row and column lines driven through 1 kOhm. The offset and trim benches read
@@ -106,8 +133,9 @@ The planted faults (tests/faults) are patches applied to a copy of the project:
 | Fault | Slip | Caught by |
 |---|---|---|
 | swapped_rows | two row lines of fl_array crossed | read_pattern_typical |
-| wide_cell_units | the rhigh units of fl_cell drawn four times wider, which halves the pair sigma and with it the model's D | cell_pair_sigma |
+| wide_cell_units | the tile's rhigh units drawn four times wider in the layout and the schematic alike, which halves the pair sigma and with it the model's D | cell_pair_sigma |
 | channel_shield_left_out | one vss shield beside the la track left out of the layout | sa_drawn_flip |
+| tap_path_extra_via | one tap path of the ladder leaves its tap's plate through a lone Via1 | ladder_tap_path |
 | negative_sweep_decrements | fl_seq's negative sweep steps the trim word down instead of raising its magnitude | sequencer_bench |
 
 The unit tests (`make unit`) cover the model's equations and the measurement code of the benches and tools.
@@ -187,7 +215,7 @@ Two commands set up and run everything from a clone:
 | Command | What it does |
 |---|---|
 | `make die` | reads all 128 identity bits of one sample die (mismatch seed 7) through fl_top on the schematics at the typical corner, with TRIM at the code that the balance finds on the model from D and O measured on the same netlist and seed, and prints the identity in hex, the share of ones, each bit's margin and read error, and the die's helper data at the recommended M and N (T, the dark mask and the kept identity), in 26 min of wall time and 45 CPU-min with 3 workers, most of it the 128 operating points of the one measuring session (`SEED=`, `JOBS=` and `ROWS=` choose others) |
-| `make test` | draws fl_sa, runs the unit tests, then `signoff run` whole on signoff/sa.toml and signoff/ferlatch.toml, the read path last |
+| `make test` | draws fl_sa, the tile, the array and the ladder, runs the unit tests, then `signoff run` whole on signoff/sa.toml, signoff/cell.toml, signoff/ladder.toml and signoff/ferlatch.toml, the read path last |
 
 Seed 7 (`make die` on commit 75ced48, 25 min 58 s of wall time and 45.2 CPU-min with 3 workers) measures O of
 +1.408 mV and a step of 0.672 mV, balances at T = -1 and reads the identity c71243e99cddeae322eb3cbc9d841faf
@@ -211,7 +239,8 @@ Longer runs stay outside CI, and their results are recorded in the documents nam
 | `make identity20` | the stability bench over 20 dies, then the helper data's sweep of M and N and the recommended setting | the datasheet |
 | `make scurve` | the latch-noise S-curve with 252 decisions at each of the five corners | the datasheet |
 | `make plots` | the datasheet's plots from the last sign-off run and the 20 dies of `make identity20` | the datasheet |
-| `make picture` | the layout picture from the GDS | this page |
+| `make picture` | the layout pictures from the GDS | this page and the datasheet |
+| `make wires` | fl_array's line loads from the extracted array and tile (circuits/fl_array_wires.csv), then fl_array | this page |
 
 The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`,
 which judges every row of the specification at its corners. Its last line is the verdict. Only
@@ -239,8 +268,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 | model | the Python model of flip points, trim, noise and stability |
 | logic | fl_seq, the margin-sweep sequencer |
 | flow | the OpenROAD flow settings and constraints of fl_seq |
-| layout | the gdstk script that draws fl_sa, and the script of its picture |
+| layout | the scripts that draw fl_sa, the pair tile with the array, and the ladder, and the script of their pictures |
 | tables | gm/ID, switch and delay tables of the sg13_lv devices, written by tools/gmid.py |
-| signoff | the sign-off configurations of the read path and of the drawn sense amplifier, the locked limits and the pending list |
+| signoff | the sign-off configurations of the read path and of the drawn sense amplifier, tile with array, and ladder, the locked limits and the pending list |
 | doc | datasheet, design review, design failures, sign-off run times, corner crossings, long statistical runs, the layout picture and plots |
 | tests | unit tests, planted faults and test cases |
