@@ -6,12 +6,11 @@ The left half of the tile is drawn once and mirrored about x = 0. Units are um, 
 """
 
 import sys
-from pathlib import Path
 
 import gdstk
 import numpy
 
-from fl_sa import Kit, gate_contact, hline, label, pad, ptap, ntap, place, rect, snap, strip_via, via, vline
+from fl_sa import Kit, gate_contact, hline, label, pad, ptap, ntap, place, rect, snap, strip_via, via, vline, write
 
 ROWS, COLUMNS = 16, 8
 
@@ -276,13 +275,6 @@ def array(kit, core):
             rect(top, "Metal3", x - 0.15, bottom, x + 0.15, 0.0)
             label(top, "Metal3", name, x, bottom + 0.2)
     return top, (edge_left, bottom, edge_right, top_edge)
-
-
-def write(cell, path):
-    library = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(path)
 
 
 def main(argv):

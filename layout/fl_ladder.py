@@ -9,12 +9,11 @@ and the decoder's rows sit above and below it. Units are um.
 """
 
 import sys
-from pathlib import Path
 
 import gdstk
 import numpy
 
-from fl_sa import Kit, label, pad, place, rect, snap
+from fl_sa import Kit, label, pad, place, rect, snap, write
 
 TAPS = 32
 GROUP = 8
@@ -565,11 +564,7 @@ def draw():
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: fl_ladder.py OUTPUT.gds")
-    top = draw()
-    library = gdstk.Library("fl_ladder", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    Path(argv[1]).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(argv[1])
+    write(draw(), argv[1])
 
 
 if __name__ == "__main__":

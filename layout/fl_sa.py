@@ -405,14 +405,18 @@ def draw():
     return top
 
 
+def write(cell, path):
+    """The cell and everything under it as one GDS library named after it."""
+    library = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
+
+
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: fl_sa.py OUTPUT.gds")
-    top = draw()
-    library = gdstk.Library("fl_sa", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    Path(argv[1]).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(argv[1])
+    write(draw(), argv[1])
 
 
 if __name__ == "__main__":

@@ -7,9 +7,10 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
+
+import gdsfile
 
 # layer, datatype from the kit's layer map (sg13g2.lyp)
 LAYERS = {
@@ -27,7 +28,6 @@ LAYERS = {
     "TopMetal2": (134, 0),
 }
 
-GDS_HEADER = b"\x00\x06\x00\x02"
 DISK_SIDES = 720
 
 
@@ -54,29 +54,7 @@ class RuleError(RuntimeError):
 
 
 def load(path, cell_name=None):
-    path = Path(path)
-    if not path.is_file():
-        raise RuleError(f"no file {path}")
-    with open(path, "rb") as handle:
-        if handle.read(4) != GDS_HEADER:
-            raise RuleError(f"{path} is not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RuleError(f"cannot read {path}: {error}") from None
-    if cell_name:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise RuleError(f"no cell {cell_name} in {path}")
-        return layout, cell
-    tops = layout.top_cells()
-    if not tops:
-        raise RuleError(f"{path} holds no cell")
-    if len(tops) > 1:
-        names = ", ".join(top.name for top in tops)
-        raise RuleError(f"{path} has {len(tops)} top cells ({names}), so one must be named with --cell")
-    return layout, tops[0]
+    return gdsfile.load(path, cell_name, RuleError)
 
 
 def shapes(layout, cell, name):

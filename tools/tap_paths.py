@@ -14,6 +14,8 @@ import klayout.db as db
 import klayout.pex as pex
 import numpy
 
+import gdsfile
+
 # layer, datatype from the kit's layer map (sg13g2.lyp)
 LAYERS = {
     "Activ": (1, 0),
@@ -45,7 +47,6 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 DECK = KIT / "libs.tech/magic/ihp-sg13g2-extract.tech"
 RULES = KIT / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
-GDS_HEADER = b"\x00\x06\x00\x02"
 EDGE_UM = 0.01
 TAPS = 32
 GROUP = 8
@@ -84,26 +85,7 @@ def kit_values(deck=DECK, rules=RULES):
 
 
 def load(path, cell_name=None):
-    path = Path(path)
-    if not path.is_file():
-        raise PathError(f"no file {path}")
-    with open(path, "rb") as handle:
-        if handle.read(4) != GDS_HEADER:
-            raise PathError(f"{path} is not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PathError(f"cannot read {path}: {error}") from None
-    if cell_name:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise PathError(f"no cell {cell_name} in {path}")
-        return layout, cell
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise PathError(f"{path} has {len(tops)} top cells, so one must be named with --cell")
-    return layout, tops[0]
+    return gdsfile.load(path, cell_name, PathError)
 
 
 class Ladder:
