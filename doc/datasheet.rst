@@ -74,7 +74,7 @@ A side's input by about vdd/1800 per code at the bitlines.
 
 .. figure:: plots/waveform.png
 
-   Two reads of the read bench at tt, 1.2 V and 27 C, clean-clone CI run of commit bb508b7.
+   Two reads of the read bench at tt, 1.2 V and 27 C, clean-clone CI run of commit 64014f3.
 
 Timing
 ~~~~~~
@@ -108,13 +108,17 @@ Timing
 Electrical characteristics
 --------------------------
 
-Every figure is the worst over the corners named, from the clean-clone CI run of commit bb508b7 (``signoff run`` on
-both configurations), unless the row names another run. Supply and temperature are the corner's own unless the
+Every figure is the worst over the corners named, from the clean-clone CI run of commit 64014f3 (``signoff run`` on
+the four configurations), unless the row names another run. Supply and temperature are the corner's own unless the
 condition names them. The corners are tt (1.2 V, 27 C), ss_cold (0.9 V, -20 C, wcs passives), ff_hot (1.32 V, 85 C,
-bcs passives), fs_cold (0.9 V, -20 C) and sf_hot (1.32 V, 85 C). "Extracted" means the drawn fl_sa, extracted with
-capacitance only, with every other block on its schematic and estimated wire loads. Schematic figures of the drawn
-cell come from ``signoff sim --schematic`` of earlier versions, before the searches were aimed and before the SE
-driver changed, and are kept only as a comparison.
+bcs passives), fs_cold (0.9 V, -20 C) and sf_hot (1.32 V, 85 C). "Extracted" names the drawn blocks that run as
+their extractions (capacitance only) in the row's bench. fl_colmux, fl_phase and the decoders are schematics
+with estimated wire loads, and fl_array carries the drawn array's line loads beyond its tiles. The column
+"Schematic" gives the same bench on the same commit with the tile and the ladder on their schematics and fl_sa
+extracted (``signoff sim`` of the cellpair, ladder, read, trim, model and stability benches on a copy of
+signoff/ferlatch.toml without those two layouts). Rows marked (fl_sa) give instead the sense amplifier on its
+schematic, from ``signoff sim --schematic`` of earlier versions, kept only as a comparison. The extracted
+netlists order their devices differently, so each seed draws its mismatch anew and only the statistics compare.
 
 .. list-table::
    :header-rows: 1
@@ -127,153 +131,204 @@ driver changed, and are kept only as a comparison.
      - At
      - From
      - Schematic
+
    * - bits read wrong, every row and column
      - whole path, 16 reads
      - 0
      - 0
      - all five
-     - transistors
-     -
+     - extracted tile, ladder, fl_sa
+     - 0
+
    * - average supply current
      - 1.2 V, tt, 10 MHz
      - at most 100 uA
-     - 75.8 uA
+     - 78.7 uA
      - tt
-     - transistors
-     -
+     - extracted tile, ladder, fl_sa
+     - 76.1 uA
+
    * - cell-pair difference sigma
      - 0.9 V, 30 samples
      - at least 2 mV
-     - 2.79 mV
-     - ff_hot
-     - transistors
-     -
+     - 3.01 mV
+     - fs_cold
+     - extracted tile
+     - 2.51 mV
+
    * - untrimmed offset sigma
      - 0.9 V, 30 samples
      - at most 4 mV
      - 1.80 mV
      - ff_hot
-     - extracted
-     - 2.32 mV
+     - extracted fl_sa
+     - 2.32 mV (fl_sa)
+
    * - share resolving +10 and -10 mV
      - 0.9 V, untrimmed, 30 samples
      - at least 0.95
      - 1
      - every corner
-     - extracted
+     - extracted fl_sa
      -
+
    * - share within 1 mV after trim
      - 0.9 V, code found at the corner, 30 samples
      - at least 0.95
-     - 0.967
-     - ss_cold, ff_hot
-     - extracted
-     - 1 (ss_cold)
+     - 1
+     - every corner
+     - extracted tile, ladder, fl_sa
+     - 1
+
    * - SE to valid Q
      - 0.9 V, ss, -20 C, 1 mV input
      - at most 5 ns
      - 4.14 ns
      - ss_cold
-     - extracted
-     - 3.64 ns
+     - extracted fl_sa
+     - 3.64 ns (fl_sa)
+
    * - SE to valid Q, every corner
      - 1 mV input
      - at most 5 ns
      - 4.14 ns (0.93 ns at ff_hot)
      - ss_cold
-     - extracted
+     - extracted fl_sa
      -
+
    * - energy per bit (stretch)
      - 1.2 V, tt, sense amplifier, gates, SE driver, discharge, buffers
      - at most 400 fJ
      - 841 fJ, missed
      - tt
-     - extracted
-     - 810 fJ
+     - extracted fl_sa
+     - 810 fJ (fl_sa)
+
    * - smallest ladder step
      - 63 codes, share of vdd/1800 at the bitlines
      - at least 0.75
-     - 0.949
+     - 0.948
      - ss_cold
-     - transistors
-     -
+     - extracted tile, ladder
+     - 0.948
+
    * - largest ladder step
      - 63 codes, share of vdd/1800 at the bitlines
      - at most 1.25
-     - 1.140
+     - 1.137
      - ff_hot
-     - transistors
-     -
+     - extracted tile, ladder
+     - 1.137
+
    * - mean of model minus transistor flip point
      - 20 samples, bisected to 0.1 mV
      - within 0.5 mV
-     - 0.019 mV
-     - tt
+     - 0.045 mV
+     - ff_hot
      - model, extracted
-     -
+     - -0.007 mV
+
    * - sigma of model minus transistor flip point
      - 20 samples
      - at most 0.5 mV
-     - 0.058 mV
+     - 0.065 mV
      - ff_hot
      - model, extracted
-     -
+     - 0.044 mV
+
    * - bits kept across corners (stretch)
      - die seed 1, trim set at tt
      - at least 0.9
-     - 0.844, missed
+     - 0.820, missed
      - all five
-     - model
-     -
+     - model, extracted
+     - 0.836
+
    * - flip-point shift with the previous decision
      - 0.9 V, every sample
      - within 0.3 mV
      - 0.15 mV
      - ff_hot
-     - extracted
+     - extracted fl_sa
      -
+
    * - offset sigma and share within 1 mV after trim at sf, 0.9 V, -20 C
      - 30 samples
      - at most 4 mV, at least 0.95
-     - 1.53 mV, 0.967
+     - 1.53 mV, 1
      - sf, 0.9 V, -20 C
      - extracted
-     -
+     - 1 (share)
+
    * - lowest latch-node voltage
      - whole path, 16 reads
      - at least -0.2 V
      - -0.127 V
      - ff_hot
      - extracted
-     -
-   * - flip point of the drawn cell without mismatch
+     - -0.127 V
+
+   * - flip point of the drawn sense amplifier without mismatch
      - tt, ss_cold, ff_hot
      - within 0.3 mV
      - 0.047 mV
      - all three
-     - extracted
-     - 0 mV
+     - extracted fl_sa
+     - 0 mV (fl_sa)
+
    * - la against lb, wiring capacitance
      - total, and coupling to se, samp, sampb, dis
      - 0.2 fF, 0.02 fF
      - 0.0005 fF, 0.00002 fF
      - extraction
-     - extracted
+     - extracted fl_sa
      -
 
-The supply current is set at tt. The same bench prints 106 uA at ff_hot (1.32 V, 85 C), where no limit
+   * - A midpoint minus B midpoint of the tile without mismatch
+     - selected, tt
+     - within 0.1 mV
+     - 9e-12 mV
+     - tt
+     - extracted tile
+     -
+
+   * - mida against midb, wiring capacitance
+     - total
+     - 0.02 fF
+     - 0 fF
+     - extraction
+     - extracted tile
+     -
+
+   * - largest departure of a rail step from the mean
+     - the ladder alone with one selected pair, tt
+     - at most 0.05
+     - 0.0088
+     - tt
+     - extracted ladder
+     - 0.0088
+
+   * - largest change of Ra - Rb between adjacent codes
+     - tap paths summed on the GDS
+     - at most 2 Ohm
+     - 0.486 Ohm
+     - codes -1 and 0
+     - drawn ladder
+     -
+
+The supply current is set at tt. The same bench prints 108 uA at ff_hot (1.32 V, 85 C), where no limit
 applies. The lowest latch-node voltage is -0.105 V at tt, -0.066 V at ss_cold, -0.075 V at fs_cold and -0.117 V
 at sf_hot. DIS rises with the clock and SE falls over 1 to 2 ns, so the low latch node stays near vss while SE
 falls. The sequencer's rows are under Test mode.
 
 .. figure:: plots/ladder.png
 
-   The ladder's 62 steps over the 63 codes at each corner, as a share of vdd/1800, clean-clone CI run of
-   commit bb508b7.
+   The ladder's 62 steps over the 63 codes at each corner, as a share of vdd/1800, extracted tile and ladder,
+   clean-clone CI run of commit 64014f3.
 
 .. figure:: plots/se_to_valid.png
 
-   SE to valid Q at each corner, extracted fl_sa, clean-clone CI run of commit bb508b7.
+   SE to valid Q at each corner, extracted fl_sa, clean-clone CI run of commit 64014f3.
 
 Model
 -----
@@ -327,60 +382,60 @@ leaves out: kickback into the cell's source impedance, charge injection and leak
      - error sigma
      - largest error
    * - tt
-     - 4.06 mV
-     - 1.73 mV
-     - 4.42 mV
-     - 4.27 mV
-     - 0.019 mV
-     - 0.029 mV
-     - 0.070 mV
-   * - ss_cold
-     - 3.03 mV
-     - 1.31 mV
-     - 3.31 mV
-     - 3.15 mV
+     - 4.22 mV
+     - 2.32 mV
+     - 4.82 mV
+     - 4.87 mV
      - -0.006 mV
-     - 0.019 mV
-     - 0.056 mV
+     - 0.031 mV
+     - -0.075 mV
+   * - ss_cold
+     - 3.17 mV
+     - 1.86 mV
+     - 3.67 mV
+     - 3.57 mV
+     - -0.001 mV
+     - 0.026 mV
+     - -0.096 mV
    * - ff_hot
-     - 4.45 mV
-     - 1.93 mV
-     - 4.85 mV
-     - 4.73 mV
-     - -0.003 mV
-     - 0.058 mV
-     - 0.139 mV
+     - 4.63 mV
+     - 2.40 mV
+     - 5.21 mV
+     - 5.28 mV
+     - 0.045 mV
+     - 0.065 mV
+     - 0.189 mV
    * - fs_cold
-     - 3.03 mV
-     - 1.59 mV
-     - 3.42 mV
-     - 3.24 mV
-     - 0.009 mV
-     - 0.015 mV
-     - 0.044 mV
+     - 3.16 mV
+     - 2.30 mV
+     - 3.91 mV
+     - 4.01 mV
+     - -0.001 mV
+     - 0.024 mV
+     - 0.057 mV
    * - sf_hot
-     - 4.47 mV
-     - 1.75 mV
-     - 4.80 mV
-     - 4.70 mV
-     - 0.004 mV
-     - 0.043 mV
-     - 0.104 mV
+     - 4.64 mV
+     - 2.24 mV
+     - 5.16 mV
+     - 5.10 mV
+     - -0.003 mV
+     - 0.035 mV
+     - 0.068 mV
 
-The model bench runs at each corner's own supply, 20 samples each, in the clean-clone CI run of commit bb508b7. The
-transistors' flip sigma lies 2 to 5 % under the root sum of the sigmas of D and O in every corner. Because F = -(D
-+ O) holds within the error, the difference is the sample correlation of D and O over 20 samples. The per-sample
-error, which is what the rows judge, stays within 0.14 mV.
+The model bench runs at each corner's own supply, 20 samples each, in the clean-clone CI run of commit 64014f3, with
+the tile, the ladder and fl_sa extracted. The transistors' flip sigma lies within 3 % of the root sum of the sigmas
+of D and O in every corner. Because F = -(D + O) holds within the error, the difference is the sample correlation
+of D and O over 20 samples. The per-sample error, which is what the rows judge, stays within 0.19 mV.
 
 .. figure:: plots/flips.png
 
    Transistor flip points at each corner, with the model's curve N(mean of F, root sum of the sigmas of D and O),
-   clean-clone CI run of commit bb508b7.
+   clean-clone CI run of commit 64014f3.
 
 .. figure:: plots/offset.png
 
    Untrimmed offset from the offset bench at 0.9 V (its figure is -O), with the model's curve from O of the
-   agreement bench at the corner's own supply, clean-clone CI run of commit bb508b7.
+   agreement bench at the corner's own supply, clean-clone CI run of commit 64014f3.
 
 Noise
 ~~~~~
@@ -428,8 +483,10 @@ of sqrt(kT/C) at every corner, so both resistor models make noise in .noise.
      - 0.985, 0.980
 
 The figures are rms at the latch nodes, differential, from the stability bench for die seed 1 in the clean-clone CI
-run of commit bb508b7. The network figure is near sqrt(2 kT / C) of the latch node with its bitline and wires,
-about 110 fF a side. With 0.53 mV at tt, a bit whose flip point lies within 1.6 mV of the trim skew has a read
+run of commit 64014f3, the same to the last digit as in the run of commit bb508b7. The noise deck now holds the
+extracted pair with the 15 idle pairs of its column and the drawn array's bitline load, where it held one pair and
+an estimated 40 fF a bitline. The network figure is near sqrt(2 kT / C) of the latch node with its bitline and
+wires, about 110 fF a side, so the bitline's own share hardly matters. With 0.53 mV at tt, a bit whose flip point lies within 1.6 mV of the trim skew has a read
 error above 1e-3, which is 32 % of the bits of that die. The helper data masks these bits or reads them by a
 vote (see Helper data).
 
@@ -612,6 +669,10 @@ kept share has a median of 0.855 and ranges from 0.766 to 0.969, and 7 of the 20
 more, so the stretch row bit_stability is missed. The sampled noise comes out at 0.526 mV at tt for every die, so
 the mismatch draw does not move it at the printed precision. The dies differ from those of earlier runs with the
 same seeds, because the SE driver's new devices in fl_phase changed the order in which the mismatch is drawn.
+In CI, die 1 keeps 0.820 of its bits with the tile, the ladder and fl_sa extracted (clean-clone run of commit
+64014f3) and 0.836 with the tile and the ladder on their schematics (the comparison run of the Electrical
+characteristics), where it kept 0.844 in the run of commit bb508b7. The pair tile and its extraction draw the
+mismatch in another order, so die 1 is another die in each, and the 20 dies above have not been run again.
 
 .. figure:: plots/stability.png
 
@@ -933,7 +994,9 @@ parentheses, compares the voted read at the balanced T with a single read of all
 The figures are the model's, with the sampled noise of the Noise section and the latch estimate that the
 measured S-curve stays under. They come from ``make identity20`` on commit 41f14ac. In CI the stability bench
 runs die 1 at the same setting, and its rows are identity_changed_bits (0 of 128, at most 0), identity_worst_error
-(6.1e-17, at most 1e-6) and the stretch row identity_kept_share (0.617, at least 0.5).
+(4.5e-22, at most 1e-6) and the stretch row identity_kept_share (0.563, at least 0.5), in the clean-clone run of
+commit 64014f3 with the tile, the ladder and fl_sa extracted (6.1e-17 and 0.617 in the run of commit bb508b7, with
+the single cell on its schematic).
 
 Use in the SoC
 ~~~~~~~~~~~~~~
@@ -993,10 +1056,13 @@ and the wiring between blocks are drawn.
 
 The tile's units lie along x, so the tile is wide and short and the 16-tile bitlines stay near 150 um. Its
 headers and footers are single fingers turned along x, because Magic extracts every finger as its own
-transistor, and two-finger devices would have added 512 transistors to the whole-path read. The ladder's 85
+transistor, and two-finger devices would have added 512 transistors to the whole-path read. The ladder's 77
 switches are single fingers for the same reason (the tap switches stand beside their taps, the 48 um group
 switches lie along x in two rows over them). Their source and drain strips are doubled on Metal2 and
-Metal3, so that the current along a long finger drops alike in every code.
+Metal3, so that the current along a long finger drops alike in every code. Each rail has four groups of eight
+taps, selected by eight nor3 low-bit lines shared by both rails and four nor3 group lines a rail that take the
+side's zero line as their third input, so the ladder has 201 transistors. Eight groups of four had needed an
+and2 on every group line and 289 transistors, half of every device evaluation in the trim and model benches.
 
 .. figure:: fl_sa_layout.png
 

@@ -1,20 +1,23 @@
 Sign-off run times
 ==================
 
-The whole sign-off runs ``signoff run`` on signoff/ferlatch.toml and on signoff/sa.toml, each bench at its
-corners and samples on 8 cores. Its CPU time must stay within 150 min, so that a machine of 2 cores finishes
+The whole sign-off runs ``signoff run`` on signoff/sa.toml, signoff/cell.toml, signoff/ladder.toml and
+signoff/ferlatch.toml, each bench at its corners and samples on 8 cores. Its CPU time must stay within 150 min, so that a machine of 2 cores finishes
 well inside CI's 120 min.
 
 Final run
 ---------
 
-The final run was ``.ci/run`` on a fresh clone of commit a41e9c0 in a new temporary folder, with a read-only copy
+The final run was ``.ci/run`` on a fresh clone of commit 64014f3 in a new temporary folder, with a read-only copy
 of the shared folder beside it, an empty HOME and ``/usr/bin/time -v``, on 8 cores with nothing else running. It
-took 22 min 49 s of wall time and 143.1 min of CPU time (8481 s user, 103 s system), exit 0, and ended SIGNOFF
-PASS for both configurations with 29 of 29 spec items and 3 of 3 faults on the read path. The run of commit
-bb508b7 before it, whose benches differ only in how the decision reader and the S-curve share their code, gave
-the same spec table to the last digit in 23 min 56 s and 151.8 min, 1.8 min over the budget. The CPU budget
-therefore stays in signoff/pending as ``ci_cpu_budget`` until runs meet it reliably.
+ran ``signoff run`` on signoff/sa.toml, signoff/cell.toml, signoff/ladder.toml and signoff/ferlatch.toml, with
+the tile, the array's line loads and the ladder drawn and extracted. It took 28 min 29 s of wall time and 166.6
+min of CPU time (9875 s user, 123 s system), exit 0, and every configuration ended SIGNOFF PASS, with 42 of 42
+spec items and 4 of 4 faults on the read path. The CPU time is 16.6 min over the budget, so the budget stays in
+signoff/pending as ``ci_cpu_budget``. On 2 cores the run would take about 90 min, inside CI's 120 min.
+
+The run of commit 00d2d15 before it, with the ladder's earlier decoder and no node shunt, took 30 min 0 s and
+185.7 min and failed two runs (the model at fs_cold, sample 4, and the read at ff_hot; see Design failures).
 
 Clean-clone runs of this project on this machine:
 
@@ -50,10 +53,20 @@ Clean-clone runs of this project on this machine:
      - 22 min 49 s
      - 143.1 min
      - nothing else running, the same benches as bb508b7 (trim 56.1, model 37.0, read 20.3 min of runs)
+   * - 00d2d15
+     - 30 min 0 s
+     - 185.7 min
+     - nothing else running; the tile and the ladder drawn and extracted, two runs failed (SIGNOFF FAIL)
+   * - 64014f3
+     - 28 min 29 s
+     - 166.6 min
+     - nothing else running; the ladder's leaner decoder and the node shunt
 
 Between 7787e28 and a5f2db4 every bench took about 20 to 30 % more CPU time, deck benches that no change
 touched as well (cellpair 3.0 and 4.0 min, read 21.6 and 27.3 min), so the spread is the machine's and not the
-code's. The tables below come from the run of commit bb508b7.
+code's. saoffset, which the drawn tile and ladder do not touch, took 8.6 min in the run of bb508b7 and 11.6 min
+in the run of 64014f3, about 4 % of that from the node shunt (46.3 against 44.3 s for the same 12 runs at
+ss_cold). The tables below come from the run of commit 64014f3.
 
 .. list-table::
    :header-rows: 1
@@ -62,16 +75,26 @@ code's. The tables below come from the run of commit bb508b7.
    * - Check
      - Wall time
      - Contents
+   * - build and unit tests
+     - about 1 min
+     - the four GDS files, the array's LVS reference and 668 unit tests (28 s)
+   * - drawn sense amplifier (signoff/sa.toml)
+     - 22 s
+     - KLayout's DRC, Magic and Netgen, saflip at three corners, sabalance, channel_shield_left_out
+   * - drawn tile and array (signoff/cell.toml)
+     - 30 s
+     - DRC (13 s), LVS and extraction of the tile and the 16 x 8 array (8 s each), celltile, cellbalance
+   * - drawn ladder (signoff/ladder.toml)
+     - 26 s
+     - DRC (8 s), LVS and extraction (4 s each), ladderstep at tt (10 s)
    * - spec, read path
-     - 1156 s
+     - 1244 s
      - every bench below at its corners and samples
    * - faults, read path
-     - 250 s
-     - swapped_rows (the read at tt), wide_cell_units (cellpair at every corner), negative_sweep_decrements
-       (seqbench)
-   * - drc, lvs, pex, spec and faults, drawn sense amplifier
-     - 15 s
-     - KLayout's DRC, Magic and Netgen, saflip at three corners, sabalance, channel_shield_left_out
+     - 385 s
+     - swapped_rows (the read at tt, 383 s), wide_cell_units (make gds, the tile's extraction and cellpair at
+       every corner, 134 s), tap_path_extra_via (make gds and tappaths, 10 s), negative_sweep_decrements
+       (seqbench, 4 s)
    * - lock and the checks that do not apply
      - 0 s
      -
@@ -88,80 +111,109 @@ code's. The tables below come from the run of commit bb508b7.
      - Notes
    * - read
      - 5
-     - 21.2 min
-     - 4.5 min
+     - 26.8 min
+     - 5.7 min
      - 35 min
-     - one whole-path run per corner, about 4.2 min each
+     - one whole-path run per corner, about 5.4 min each (4.2 min before the tile was extracted)
    * - trim
      - 180
-     - 58.0 min
-     - 13.5 min
+     - 60.2 min
+     - 13.4 min
      - 25 min
-     - 19 s a sample; the sf crossing adds 30 samples
+     - 20 s a sample; the sf crossing adds 30 samples
    * - model
      - 100
-     - 42.4 min
-     - 5.6 min
+     - 38.3 min
+     - 5.2 min
      - 30 min
-     - 25 s a sample
+     - 23 s a sample
    * - saoffset
      - 180
-     - 8.6 min
-     - 15.3 min
+     - 11.6 min
+     - 16.4 min
      - 15 min
-     - 2.9 s a sample; the sf crossing adds 30 samples
+     - 3.9 s a sample; the sf crossing adds 30 samples
    * - cellpair
      - 150
-     - 2.8 min
+     - 3.0 min
      - 1.0 min
      - 5 min
      - one operating point of the reduced path
    * - ladder
      - 5
-     - 1.2 min
+     - 1.5 min
      - 0.5 min
      - 5 min
      - 63 codes by a DC sweep of the reduced path
    * - saresolve, sadelay, saenergy
      - 156
-     - 5.2 min
-     - 7.5 min
+     - 6.1 min
+     - 7.1 min
      - 5 min
      - two reads a sample, sadelay at every corner
    * - stability, scurve, seqbench, seqreset, seqflow
      - 5
-     - 4.8 min
+     - 5.6 min
      - 2.1 min
      - 15 min
-     - the stability bench at nine conditions (1.3 min), the S-curve at tt (1.4 min) and the flow (2.1 min)
-   * - kitrules
-     - 1
-     - under 0.1 min
-     - under 0.1 min
-     -
-     - the project's LU.b and wide-metal measurement on the GDS
-   * - drawn fl_sa
-     - 4
+     - the stability bench at nine conditions (1.8 min), the S-curve at tt (1.7 min) and the flow (2.1 min)
+   * - kitrules on four GDS files, tappaths
+     - 5
      - 0.2 min
      - 0.1 min
+     -
+     - the project's LU.b, wide-metal and tap-path measurements on the GDS
+   * - drawn blocks' own configurations
+     - 8
+     - about 1.3 min
+     - 1.3 min
      - 5 min
-     - DRC, LVS, extraction, saflip and sabalance
+     - DRC, LVS, extraction and the blocks' own rows in signoff/sa.toml, cell.toml and ladder.toml
    * - faults
-     - 3
-     - about 6 min
-     - 4.2 min
+     - 4
+     - about 9 min
+     - 6.4 min
      - 10 min
      - the read at tt, cellpair at every corner and seqbench, each on its patched copy
 
-The CPU times are the summed run times of each bench's folders (tools/runtimes.py), 144.4 min in all. trim
-misses its budget of 25 min by 33 min and the model its 30 min by 12 min, while the other benches and the
-faults leave about 37 min of theirs unused, and the total misses 150 min by 1.8 min. The model bench took
-42.4 min against 37.6 min in the run of commit 7787e28, with the new SE driver in its decisions and within the
-machine's spread between runs. The trim
-bench's operating points were the last lever tried (below).
+The CPU times of the read path's benches are the summed run times of each bench's folders
+(tools/runtimes.py), 153.2 min in all. trim misses its budget of 25 min by 35 min, while the model now meets its
+30 min within 8 min and the other benches leave about 30 min of theirs unused.
 
-On 2 cores the spec check's 144 CPU-min would take about 72 min and the faults check about 5 min more, so the
-whole run would end near 78 min, against CI's stop at 120 min.
+Extraction and its cost
+-----------------------
+
+The drawn tile and ladder run as their extractions in every bench that holds them. Against the schematics the
+read path then pays for the extracted capacitors, for the eight floating resistor bodies that Magic leaves in
+each tile, and for every device that the extraction holds beyond the schematic. A PSP transistor costs about
+4.3 us an evaluation and an r3_cmc resistor about 0.8 us (500 of each in a 10 ns transient, ``rusage``), and
+matrix load is 83 % of a decision's analysis time, so the transistor count sets the cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Step
+     - Transistors
+     - CPU, from the runs named
+   * - tile and ladder as first drawn, multi-finger devices split by Magic
+     - tile 10, ladder 820
+     - read 95 s for 400 ns at tt against 61 s on the schematics; ladderstep 23 to 28 s against 6.7 s
+   * - single-finger headers, footers and switches in schematic and layout
+     - tile 6, ladder 289
+     - read 77 s for the same 400 ns (the tile's fingers merged on a copy); commit 00d2d15's clean-clone run
+       185.7 min
+   * - the ladder's decoder as four groups of eight taps
+     - ladder 201, reduced path 457
+     - commit 64014f3's clean-clone run 166.6 min (trim 70.0 to 60.2 min, model 50.2 to 38.3 min)
+   * - the tile's floating resistor bodies and their capacitors left out, a trial on a copy
+     - unchanged
+     - read 67 s against 77 s for 400 ns at tt; not taken, because the netlist is signoff's extraction
+
+With the node shunt in place the operating points still take 215 Newton iterations each (a plain Newton attempt
+first: 345), so the shunt changes no convergence count, and source stepping in place of gmin stepping fails
+(timestep too small at a row line). The deck's setup takes 2.6 s a trim sample, of which 0.4 s is the
+extracted capacitors.
 
 Changes and their figures
 -------------------------

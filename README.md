@@ -51,7 +51,7 @@ pictures in doc/.
 
 Magic extracts every finger of a multi-finger device as its own transistor, so the tile's headers and
 footers and the ladder's switches are single fingers in the schematics and the layouts, and the extracted
-blocks simulate with as many devices as their schematics (the ladder's nor2_2 decoder cells aside).
+blocks simulate with as many devices as their schematics.
 
 ![fl_sa layout](doc/fl_sa_layout.png)
 
@@ -121,8 +121,9 @@ at 10 MHz. The datasheet gives the ports, the timing and the application note.
 | cellbalance | command, benches/balance.py, mida against midb in the extracted tile (signoff/cell.toml) | cell_tile_balance |
 | ladderstep | deck, the extracted fl_ladder alone with one selected pair on its rails, 63 codes by DC sweep (signoff/ladder.toml) | ladder_drawn_step |
 
-The reduced path (benches/gen_path.py) holds the addressed pair with the other cells of its column and its row,
-fl_colmux and fl_ladder, with the row and column lines driven through 1 kOhm. The offset and trim benches read
+The reduced path (benches/gen_path.py) holds the addressed pair with the other pairs of its column and its row,
+fl_colmux, fl_ladder and the drawn array's loads on the addressed lines and the skew rails, with the row and
+column lines driven through 1 kOhm. The offset and trim benches read
 each decision by a transient that starts from the operating point in the sample phase and ends 14 ns after CLK
 falls. Their searches aim each reading with the latch split soon after SE and close on two decisions at most
 0.1 mV apart. The sf process at 0.9 V and -20 C, a crossing of the ranges that no locked corner has, is kept
@@ -142,31 +143,37 @@ The unit tests (`make unit`) cover the model's equations and the measurement cod
 
 ## Results
 
-The figures are the worst over the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot) in signoff's spec table of
-the whole `signoff run signoff/ferlatch.toml` and `signoff run signoff/sa.toml` in `.ci/run` on a clean clone of
-commit bb508b7 with an empty HOME, on 26 December 2026. Both ended SIGNOFF PASS, with 29 of 29 spec items and
-3 of 3 faults on the read path. Rows that the specification marks extracted come from the drawn fl_sa,
-extracted, with every other block on its schematic and estimated wire loads. The schematic figures beside them
-come from `signoff sim --schematic` runs of earlier versions (before the searches were aimed and before the SE
-driver changed), and are kept only as a comparison. Statistical rows use 30 fixed mismatch seeds at each corner,
-the model rows 20.
+The figures are the worst over the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot) in signoff's spec tables of
+the whole `signoff run` on signoff/sa.toml, signoff/cell.toml, signoff/ladder.toml and signoff/ferlatch.toml in
+`.ci/run` on a clean clone of commit 64014f3 with an empty HOME, on 26 December 2026. All four ended SIGNOFF
+PASS, with 42 of 42 spec items and 4 of 4 faults on the read path. Every block that is drawn (fl_sa, the pair
+tile, the ladder) runs as its extraction, and fl_array carries the drawn array's line loads beyond its tiles.
+fl_colmux, fl_phase and the decoders are schematics with estimated wire loads. Statistical rows use 30 fixed
+mismatch seeds at each corner, the model rows 20.
 
-| Row | Figure | Limit | Worst | At | From | Schematic | Status |
+The column "Tile and ladder schematic" comes from `signoff sim` of the cellpair, ladder, read, trim, model and
+stability benches on a copy of signoff/ferlatch.toml without the layouts of fl_cell and fl_ladder, on the
+circuits and benches of the same commit, so fl_sa is extracted there too and the tile carries no wiring of its
+own. The extracted netlists name and order their devices differently, so each seed draws its mismatch anew and
+only the statistics compare. The fl_sa schematic figures come from `signoff sim --schematic` runs of earlier
+versions and are kept only as a comparison.
+
+| Row | Figure | Limit | Worst | At | From | Tile and ladder schematic | Status |
 |---|---|---|---|---|---|---|---|
-| read_pattern_typical | bits read wrong, tt | at most 0 | 0 | tt | transistors | | met |
-| read_pattern | bits read wrong, every corner | at most 0 | 0 | all five | transistors | | met |
-| read_current | average supply current, 1.2 V, 10 MHz | at most 100 uA | 75.8 uA | tt | transistors | | met |
-| cell_pair_sigma | cell-pair difference sigma, 0.9 V | at least 2 mV | 2.79 mV | ff_hot | transistors | | met |
-| sa_offset_sigma | untrimmed offset sigma, 0.9 V | at most 4 mV | 1.80 mV | ff_hot | extracted | 2.32 mV (ff_hot) | met |
-| sa_resolve_10mv | share resolving +-10 mV, 0.9 V | at least 0.95 | 1 | every corner | extracted | | met |
-| trimmed_offset | share within 1 mV after trim, 0.9 V | at least 0.95 | 0.967 | ss_cold, ff_hot | extracted | 1 (ss_cold) | met |
-| se_to_valid | SE to valid output, ss_cold | at most 5 ns | 4.14 ns | ss_cold | extracted | 3.64 ns | met |
-| sa_energy | energy per bit, 1.2 V (stretch) | at most 400 fJ | 841 fJ | tt | extracted | 810 fJ | missed |
-| ladder_step_low | smallest step / (vdd/1800) | at least 0.75 | 0.949 | ss_cold | transistors | | met |
-| ladder_step_high | largest step / (vdd/1800) | at most 1.25 | 1.140 | ff_hot | transistors | | met |
-| model_flip_mean | mean of model minus transistor flip point | within +-0.5 mV | 0.019 mV | tt | model against transistors, extracted fl_sa | | met |
-| model_flip_sigma | sigma of model minus transistor flip point | at most 0.5 mV | 0.058 mV | ff_hot | model against transistors, extracted fl_sa | | met |
-| bit_stability | bits kept across corners, die seed 1 (stretch) | at least 0.9 | 0.844 | tt, all five | model | | missed |
+| read_pattern_typical | bits read wrong, tt | at most 0 | 0 | tt | extracted tile, ladder and fl_sa | 0 | met |
+| read_pattern | bits read wrong, every corner | at most 0 | 0 | all five | extracted tile, ladder and fl_sa | 0 | met |
+| read_current | average supply current, 1.2 V, 10 MHz | at most 100 uA | 78.7 uA | tt | extracted tile, ladder and fl_sa | 76.1 uA | met |
+| cell_pair_sigma | cell-pair difference sigma, 0.9 V | at least 2 mV | 3.01 mV | fs_cold | extracted tile | 2.51 mV (fs_cold) | met |
+| sa_offset_sigma | untrimmed offset sigma, 0.9 V | at most 4 mV | 1.80 mV | ff_hot | extracted fl_sa | 2.32 mV (ff_hot, fl_sa schematic) | met |
+| sa_resolve_10mv | share resolving +-10 mV, 0.9 V | at least 0.95 | 1 | every corner | extracted fl_sa | | met |
+| trimmed_offset | share within 1 mV after trim, 0.9 V | at least 0.95 | 1 | every corner | extracted tile, ladder and fl_sa | 1 | met |
+| se_to_valid | SE to valid output, ss_cold | at most 5 ns | 4.14 ns | ss_cold | extracted fl_sa | 3.64 ns (fl_sa schematic) | met |
+| sa_energy | energy per bit, 1.2 V (stretch) | at most 400 fJ | 841 fJ | tt | extracted fl_sa | 810 fJ (fl_sa schematic) | missed |
+| ladder_step_low | smallest step / (vdd/1800) | at least 0.75 | 0.948 | ss_cold | extracted tile and ladder | 0.948 | met |
+| ladder_step_high | largest step / (vdd/1800) | at most 1.25 | 1.137 | ff_hot | extracted tile and ladder | 1.137 | met |
+| model_flip_mean | mean of model minus transistor flip point | within +-0.5 mV | 0.045 mV | ff_hot | model against extracted tile, ladder and fl_sa | -0.007 mV (fs_cold) | met |
+| model_flip_sigma | sigma of model minus transistor flip point | at most 0.5 mV | 0.065 mV | ff_hot | model against extracted tile, ladder and fl_sa | 0.044 mV (ff_hot) | met |
+| bit_stability | bits kept across corners, die seed 1 (stretch) | at least 0.9 | 0.820 | tt, all five | model of the extracted path | 0.836 | missed |
 | sequencer_bench | failed checks of the self-checking bench | at most 0 | 0 | | logic | | met |
 | sequencer_reset | outputs unknown after reset in Icarus | at most 0 | 0 | | logic | | met |
 | sequencer_setup_slack | worst setup slack, routed, slow and fast, 5 % derate | at least 0 ns | 4.39 ns | slow | layout | | met |
@@ -175,35 +182,41 @@ the model rows 20.
 
 The project's own rows, in the same runs:
 
-| Row | Figure | Limit | Worst | At | Status |
-|---|---|---|---|---|---|
-| sa_previous_decision | flip-point shift, previous 1 against 0, every sample | within +-0.3 mV | 0.15 mV | ff_hot | met |
-| sa_offset_sigma_sf_cold | offset sigma at sf, 0.9 V, -20 C | at most 4 mV | 1.53 mV | sf, 0.9 V, -20 C | met |
-| trimmed_offset_sf_cold | share within 1 mV after trim at sf, 0.9 V, -20 C | at least 0.95 | 0.967 | sf, 0.9 V, -20 C | met |
-| se_to_valid_every_corner | SE to valid output at every corner | at most 5 ns | 4.14 ns | ss_cold | met |
-| latch_node_low | lowest latch-node voltage over the whole-path read, every corner | at least -0.2 V | -0.127 V | ff_hot | met |
-| identity_changed_bits | kept bits whose voted read differs from the enrolled value, nine conditions, die 1 | at most 0 | 0 | model | met |
-| identity_worst_error | worst majority error of a kept bit, nine conditions, die 1 | at most 1e-6 | 6.1e-17 | tt, 0.9 V, 85 C | met |
-| identity_kept_share | share of bits kept by the mask, die 1 (stretch) | at least 0.5 | 0.617 | tt | met |
-| latch_noise_under_estimate | S-curve latch noise over the model's estimate, 100 decisions | at most 1 | 0.775 | tt | met |
-| lu_b_distance | N+ area outside NWell to a substrate tie, fl_sa | at most 20 um | 3.35 um | layout | met |
-| m1_wide_space, m2_m5_wide_space, wide10_space | short spaces beside wide metal, fl_sa | none | 0 | layout | met |
-| sa_drawn_flip | flip point of the extracted fl_sa without mismatch | within +-0.3 mV | 0.047 mV | tt, ss_cold, ff_hot | met |
-| sa_balance_total | la against lb, total wiring capacitance | within +-0.2 fF | 0.0005 fF | extraction | met |
-| sa_balance_se, _samp, _sampb, _dis | la against lb, coupling to each clock | within +-0.02 fF | 0.00002 fF | extraction | met |
+| Row | Figure | Limit | Worst | At | Tile and ladder schematic | Status |
+|---|---|---|---|---|---|---|
+| sa_previous_decision | flip-point shift, previous 1 against 0, every sample | within +-0.3 mV | 0.15 mV | ff_hot | | met |
+| sa_offset_sigma_sf_cold | offset sigma at sf, 0.9 V, -20 C | at most 4 mV | 1.53 mV | sf, 0.9 V, -20 C | | met |
+| trimmed_offset_sf_cold | share within 1 mV after trim at sf, 0.9 V, -20 C | at least 0.95 | 1 | sf, 0.9 V, -20 C | 1 | met |
+| se_to_valid_every_corner | SE to valid output at every corner | at most 5 ns | 4.14 ns | ss_cold | | met |
+| latch_node_low | lowest latch-node voltage over the whole-path read, every corner | at least -0.2 V | -0.127 V | ff_hot | -0.127 V | met |
+| identity_changed_bits | kept bits whose voted read differs from the enrolled value, nine conditions, die 1 | at most 0 | 0 | model | 0 | met |
+| identity_worst_error | worst majority error of a kept bit, nine conditions, die 1 | at most 1e-6 | 4.5e-22 | model | 6.5e-21 | met |
+| identity_kept_share | share of bits kept by the mask, die 1 (stretch) | at least 0.5 | 0.563 | tt | 0.617 | met |
+| latch_noise_under_estimate | S-curve latch noise over the model's estimate, 100 decisions | at most 1 | 0.775 | tt | | met |
+| lu_b_distance, _cell, _array, _ladder | N+ area outside NWell to a substrate tie, each drawn block | at most 20 um | 3.35, 1.63, 1.63, 8.66 um | layout | | met |
+| m1_wide_space, m2_m5_wide_space, wide10_space, each with _cell, _array, _ladder | short spaces beside wide metal, each drawn block | none | 0 | layout | | met |
+| ladder_tap_path | largest change of Ra - Rb between adjacent codes' tap paths, drawn ladder | at most 2 Ohm | 0.486 Ohm | codes -1 and 0 | | met |
+| sa_drawn_flip | flip point of the extracted fl_sa without mismatch | within +-0.3 mV | 0.047 mV | tt, ss_cold, ff_hot | | met |
+| sa_balance_total | la against lb, total wiring capacitance | within +-0.2 fF | 0.0005 fF | extraction | | met |
+| sa_balance_se, _samp, _sampb, _dis | la against lb, coupling to each clock | within +-0.02 fF | 0.00002 fF | extraction | | met |
+| cell_tile_difference | A midpoint minus B midpoint of the extracted tile without mismatch, tt | within +-0.1 mV | 9e-12 mV | tt | | met |
+| cell_tile_balance | mida against midb, total wiring capacitance | within +-0.02 fF | 0 fF | extraction | | met |
+| ladder_drawn_step | largest departure of a rail step from the mean, extracted ladder alone, tt | at most 0.05 | 0.0088 | tt | 0.0088 | met |
 
 The identity rows run the helper data at M = 3 and N = 31 on the model of die 1, whose figures the stability
 bench simulates at nine conditions. The latch node's lowest voltage is -0.105 V at tt, -0.066 V at ss_cold,
--0.075 V at fs_cold and -0.117 V at sf_hot, where it was -0.42 to -0.48 V at the fast corners before the SE
-driver changed (see the datasheet). The model's flip points agree with the transistors' within 0.14 mV in every
-one of the 100 samples. Over the 20 dies of `make identity20` the share of bits kept across the corners with a
-static trim has a median of 0.855 and reaches 0.9 in 7 of 20, so the stretch row bit_stability stays missed,
-while the helper data keeps a median of 58.6 % of the bits with no kept bit's majority error above 5e-10 at any
-of nine conditions. fl_sa is 549 um2 with 53 fF of extracted wiring and passes the kit's DRC and LVS. fl_sa has
-no TopMetal2, so the TopMetal2 spacing rule has nothing to measure there. The four planted faults were all
-caught. The run took 23 min 56 s of wall time and 151.8 min of CPU time on 8 cores, 1.8 min over the 150 min
-that the plan allows. A second clean-clone run, of commit a41e9c0, gave the same spec table to the last digit in
-22 min 49 s and 143.1 min, so the budget is met only in some runs and stays pending (Sign-off run times).
+-0.075 V at fs_cold and -0.117 V at sf_hot. The model's flip points agree with the transistors' within 0.19 mV in
+every one of the 100 samples. Extraction adds only capacitance, which the operating points
+behind the pair sigma and the ladder steps do not see, so the pair sigma's 3.01 against 2.51 mV is a new draw of
+the same seeds (a 30-sample sigma spreads by about 13 %), and the ladder steps agree to the third digit. The
+supply current rises by 2.6 uA with the drawn array's column and row lines (150 and 105 fF against the estimated
+19 and 56 fF). Over the 20 dies of `make identity20` (on the schematics
+of commit 41f14ac) the share of bits kept across the corners with a static trim has a median of 0.855 and
+reaches 0.9 in 7 of 20, so the stretch row bit_stability stays missed, while the helper data keeps a median of
+58.6 % of the bits with no kept bit's majority error above 5e-10 at any of nine conditions. The five planted
+faults (four on the read path, one in signoff/sa.toml) were all caught. The run took 28 min 29 s of wall time and
+166.6 min of CPU time on 8 cores, 16.6 min over the 150 min that the plan allows, so the budget stays pending
+(Sign-off run times).
 
 The datasheet (doc/datasheet.rst) gives every row with its conditions, the model, the helper data, the
 sequencer's interface and the main curves.
