@@ -2,7 +2,8 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 SEED ?= 7
-CONFIGS := signoff/sa.toml signoff/cell.toml signoff/ladder.toml signoff/ferlatch.toml
+# the drawn blocks' own configurations run beside the read path's, whose log comes first
+BLOCKS := sa cell ladder
 ROWS ?= all
 JOBS ?= 3
 
@@ -17,7 +18,17 @@ unit: $(VENV)/ready
 	$(RUN) python3 -m pytest -q tests
 
 signoff: $(VENV)/ready
-	status=0; for config in $(CONFIGS); do $(RUN) signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/logs
+	status=0; \
+	for block in $(BLOCKS); do \
+		($(RUN) signoff run signoff/$$block.toml > build/logs/$$block.log 2>&1; echo $$? > build/logs/$$block.status) & \
+	done; \
+	$(RUN) signoff run signoff/ferlatch.toml || status=1; \
+	wait; \
+	for block in $(BLOCKS); do \
+		cat build/logs/$$block.log; [ "$$(cat build/logs/$$block.status)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 gds: $(VENV)/ready
 	$(RUN) python3 layout/fl_sa.py build/gds/fl_sa.gds

@@ -5,8 +5,11 @@ python3 layout/fl_sa.py build/gds/fl_sa.gds
 The la half is drawn once and mirrored about x = 0 to give the lb half. Units are um, with the axis at x = 0.
 """
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -16,6 +19,11 @@ import numpy
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 PYCELLS = KIT / "libs.tech/klayout/python"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+# the kit's pcell library writes and deletes files of fixed names in the temporary folder while it loads, so two
+# drawings started together (the planted faults' builds) break each other; each loads it in a folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="ferlatch-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 # the kit's pcells import the application module pya, which the standalone module stands in for
 sys.modules.setdefault("pya", kdb)
