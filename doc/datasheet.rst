@@ -109,7 +109,8 @@ Electrical characteristics
 --------------------------
 
 Every figure is the worst over the corners named, from the clean-clone CI run of commit 64014f3 (``signoff run`` on
-the four configurations), unless the row names another run. Supply and temperature are the corner's own unless the
+the four configurations), which the final run on commit 7cf23b4 repeated to the last digit, unless the row names
+another run. Supply and temperature are the corner's own unless the
 condition names them. The corners are tt (1.2 V, 27 C), ss_cold (0.9 V, -20 C, wcs passives), ff_hot (1.32 V, 85 C,
 bcs passives), fs_cold (0.9 V, -20 C) and sf_hot (1.32 V, 85 C). "Extracted" names the drawn blocks that run as
 their extractions (capacitance only) in the row's bench. fl_colmux, fl_phase and the decoders are schematics

@@ -245,7 +245,8 @@ at tt, ss_cold and ff_hot, with inputs of +1 and -1 mV and no mismatch.
      - The kit's PCell library writes and deletes a file of a fixed name in the temporary folder while it
        loads, and two faults' builds drew their layouts at the same time, so one deleted the other's file.
      - Each drawing loads the library in a temporary folder of its own (layout/fl_sa.py, whose helpers the
-       other drawings import); three drawings started together then all finished.
+       other drawings import); three drawings started together then all finished, and so did every fault's
+       build in the clean-clone run of commit 7cf23b4.
    * - sign-off wall time
      - The same run took 29 min 59 s of wall time, against the 30 min aim, where the run of commit 64014f3
        took 28 min 29 s, and 182.5 against 166.6 CPU-min on the same benches.
@@ -253,7 +254,8 @@ at tt, ss_cold and ff_hot, with inputs of +1 and -1 mV and no mismatch.
        sf crossing, ran alone for the last 107 s of the spec check, after the drawn blocks' own configurations
        had run one after another for about 80 s.
      - The drawn blocks' configurations run beside the read path's, and the S-curve's row is the read path's
-       first own row, so that it is queued before the trim bench's crossing.
+       first own row, so that it is queued before the trim bench's crossing. The clean-clone run of commit
+       7cf23b4 then took 25 min 42 s, with the S-curve done 36 s before the spec check ended.
    * - array line loads
      - tools/array_wires.py refused the column lines: 151.5 fF in the array against 156.5 fF for its 16 tiles
        extracted alone.

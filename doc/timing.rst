@@ -8,16 +8,19 @@ well inside CI's 120 min.
 Final run
 ---------
 
-The final run was ``.ci/run`` on a fresh clone of commit 64014f3 in a new temporary folder, with a read-only copy
+The final run was ``.ci/run`` on a fresh clone of commit 7cf23b4 in a new temporary folder, with a read-only copy
 of the shared folder beside it, an empty HOME and ``/usr/bin/time -v``, on 8 cores with nothing else running. It
-ran ``signoff run`` on signoff/sa.toml, signoff/cell.toml, signoff/ladder.toml and signoff/ferlatch.toml, with
-the tile, the array's line loads and the ladder drawn and extracted. It took 28 min 29 s of wall time and 166.6
-min of CPU time (9875 s user, 123 s system), exit 0, and every configuration ended SIGNOFF PASS, with 42 of 42
-spec items and 4 of 4 faults on the read path. The CPU time is 16.6 min over the budget, so the budget stays in
+ran ``signoff run`` on signoff/ferlatch.toml and, beside it, on signoff/sa.toml, signoff/cell.toml and
+signoff/ladder.toml, with the tile, the array's line loads and the ladder drawn and extracted. It took 25 min 42 s
+of wall time and 165.5 min of CPU time (9810 s user, 122 s system), exit 0, and every configuration ended SIGNOFF
+PASS, with 42 of 42 spec items and 4 of 4 faults on the read path and every figure equal to the last digit to
+those of the run of commit 64014f3. The CPU time is 15.5 min over the budget, so the budget stays in
 signoff/pending as ``ci_cpu_budget``. On 2 cores the run would take about 90 min, inside CI's 120 min.
 
-The run of commit 00d2d15 before it, with the ladder's earlier decoder and no node shunt, took 30 min 0 s and
-185.7 min and failed two runs (the model at fs_cold, sample 4, and the read at ff_hot; see Design failures).
+The run of commit 00d2d15, with the ladder's earlier decoder and no node shunt, took 30 min 0 s and 185.7 min and
+failed two runs (the model at fs_cold, sample 4, and the read at ff_hot). The run of commit 3f21952 failed the
+fault tap_path_extra_via, whose build collided with another fault's in the kit's PCell library, and took 29 min
+59 s and 182.5 min (see Design failures).
 
 Clean-clone runs of this project on this machine:
 
@@ -61,12 +64,21 @@ Clean-clone runs of this project on this machine:
      - 28 min 29 s
      - 166.6 min
      - nothing else running; the ladder's leaner decoder and the node shunt
+   * - 3f21952
+     - 29 min 59 s
+     - 182.5 min
+     - nothing else running, the same benches as 64014f3; one fault's build failed (SIGNOFF FAIL)
+   * - 7cf23b4
+     - 25 min 42 s
+     - 165.5 min
+     - nothing else running, the same benches; the drawn blocks' configurations beside the read path's and the
+       S-curve queued first
 
 Between 7787e28 and a5f2db4 every bench took about 20 to 30 % more CPU time, deck benches that no change
 touched as well (cellpair 3.0 and 4.0 min, read 21.6 and 27.3 min), so the spread is the machine's and not the
-code's. saoffset, which the drawn tile and ladder do not touch, took 8.6 min in the run of bb508b7 and 11.6 min
-in the run of 64014f3, about 4 % of that from the node shunt (46.3 against 44.3 s for the same 12 runs at
-ss_cold). The tables below come from the run of commit 64014f3.
+code's. saoffset, which the drawn tile and ladder do not touch, took 8.6 min in the run of bb508b7 and 11.3 min
+in the run of 7cf23b4, about 4 % of that from the node shunt (46.3 against 44.3 s for the same 12 runs at
+ss_cold). The tables below come from the run of commit 7cf23b4.
 
 .. list-table::
    :header-rows: 1
@@ -77,23 +89,23 @@ ss_cold). The tables below come from the run of commit 64014f3.
      - Contents
    * - build and unit tests
      - about 1 min
-     - the four GDS files, the array's LVS reference and 668 unit tests (28 s)
-   * - drawn sense amplifier (signoff/sa.toml)
-     - 22 s
+     - the four GDS files, the array's LVS reference and 668 unit tests (30 s)
+   * - drawn sense amplifier (signoff/sa.toml), beside the spec check
+     - 33 s
      - KLayout's DRC, Magic and Netgen, saflip at three corners, sabalance, channel_shield_left_out
-   * - drawn tile and array (signoff/cell.toml)
-     - 30 s
-     - DRC (13 s), LVS and extraction of the tile and the 16 x 8 array (8 s each), celltile, cellbalance
-   * - drawn ladder (signoff/ladder.toml)
-     - 26 s
-     - DRC (8 s), LVS and extraction (4 s each), ladderstep at tt (10 s)
+   * - drawn tile and array (signoff/cell.toml), beside the spec check
+     - 52 s
+     - DRC (23 s), LVS and extraction of the tile and the 16 x 8 array (14 s each), celltile, cellbalance
+   * - drawn ladder (signoff/ladder.toml), beside the spec check
+     - 44 s
+     - DRC (15 s), LVS and extraction (6 to 7 s each), ladderstep at tt (16 s)
    * - spec, read path
-     - 1244 s
+     - 1183 s
      - every bench below at its corners and samples
    * - faults, read path
-     - 385 s
-     - swapped_rows (the read at tt, 383 s), wide_cell_units (make gds, the tile's extraction and cellpair at
-       every corner, 134 s), tap_path_extra_via (make gds and tappaths, 10 s), negative_sweep_decrements
+     - 317 s
+     - swapped_rows (the read at tt, 316 s), wide_cell_units (make gds, the tile's extraction and cellpair at
+       every corner, 100 s), tap_path_extra_via (make gds and tappaths, 9 s), negative_sweep_decrements
        (seqbench, 4 s)
    * - lock and the checks that do not apply
      - 0 s
@@ -111,52 +123,52 @@ ss_cold). The tables below come from the run of commit 64014f3.
      - Notes
    * - read
      - 5
-     - 26.8 min
-     - 5.7 min
+     - 28.0 min
+     - 6.0 min
      - 35 min
-     - one whole-path run per corner, about 5.4 min each (4.2 min before the tile was extracted)
+     - one whole-path run per corner, about 5.6 min each (4.2 min before the tile was extracted)
    * - trim
      - 180
-     - 60.2 min
-     - 13.4 min
+     - 61.8 min
+     - 13.7 min
      - 25 min
-     - 20 s a sample; the sf crossing adds 30 samples
+     - 21 s a sample; the sf crossing adds 30 samples
    * - model
      - 100
-     - 38.3 min
-     - 5.2 min
+     - 36.4 min
+     - 5.0 min
      - 30 min
-     - 23 s a sample
+     - 22 s a sample
    * - saoffset
      - 180
-     - 11.6 min
-     - 16.4 min
+     - 11.3 min
+     - 16.5 min
      - 15 min
      - 3.9 s a sample; the sf crossing adds 30 samples
    * - cellpair
      - 150
-     - 3.0 min
-     - 1.0 min
+     - 3.5 min
+     - 1.2 min
      - 5 min
      - one operating point of the reduced path
    * - ladder
      - 5
-     - 1.5 min
+     - 1.7 min
      - 0.5 min
      - 5 min
      - 63 codes by a DC sweep of the reduced path
    * - saresolve, sadelay, saenergy
      - 156
-     - 6.1 min
+     - 6.2 min
      - 7.1 min
      - 5 min
      - two reads a sample, sadelay at every corner
    * - stability, scurve, seqbench, seqreset, seqflow
      - 5
-     - 5.6 min
+     - 5.8 min
      - 2.1 min
      - 15 min
-     - the stability bench at nine conditions (1.8 min), the S-curve at tt (1.7 min) and the flow (2.1 min)
+     - the stability bench at nine conditions (1.8 min), the S-curve at tt (1.9 min) and the flow (2.1 min)
    * - kitrules on four GDS files, tappaths
      - 5
      - 0.2 min
@@ -171,14 +183,14 @@ ss_cold). The tables below come from the run of commit 64014f3.
      - DRC, LVS, extraction and the blocks' own rows in signoff/sa.toml, cell.toml and ladder.toml
    * - faults
      - 4
-     - about 9 min
-     - 6.4 min
+     - about 8 min
+     - 5.3 min
      - 10 min
      - the read at tt, cellpair at every corner and seqbench, each on its patched copy
 
 The CPU times of the read path's benches are the summed run times of each bench's folders
-(tools/runtimes.py), 153.2 min in all. trim misses its budget of 25 min by 35 min, while the model now meets its
-30 min within 8 min and the other benches leave about 30 min of theirs unused.
+(tools/runtimes.py), 155.2 min in all. trim misses its budget of 25 min by 37 min and the model its 30 min by
+6 min, while the other benches leave about 25 min of theirs unused.
 
 Extraction and its cost
 -----------------------

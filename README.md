@@ -145,8 +145,9 @@ The unit tests (`make unit`) cover the model's equations and the measurement cod
 
 The figures are the worst over the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot) in signoff's spec tables of
 the whole `signoff run` on signoff/sa.toml, signoff/cell.toml, signoff/ladder.toml and signoff/ferlatch.toml in
-`.ci/run` on a clean clone of commit 64014f3 with an empty HOME, on 26 December 2026. All four ended SIGNOFF
-PASS, with 42 of 42 spec items and 4 of 4 faults on the read path. Every block that is drawn (fl_sa, the pair
+`.ci/run` on a clean clone of commit 64014f3 with an empty HOME, on 26 December 2026, which the final run on
+commit 7cf23b4 repeated to the last digit. All four ended SIGNOFF PASS, with 42 of 42 spec items and 4 of 4 faults
+on the read path. Every block that is drawn (fl_sa, the pair
 tile, the ladder) runs as its extraction, and fl_array carries the drawn array's line loads beyond its tiles.
 fl_colmux, fl_phase and the decoders are schematics with estimated wire loads. Statistical rows use 30 fixed
 mismatch seeds at each corner, the model rows 20.
@@ -215,8 +216,9 @@ of commit 41f14ac) the share of bits kept across the corners with a static trim 
 reaches 0.9 in 7 of 20, so the stretch row bit_stability stays missed, while the helper data keeps a median of
 58.6 % of the bits with no kept bit's majority error above 5e-10 at any of nine conditions. The five planted
 faults (four on the read path, one in signoff/sa.toml) were all caught. The run took 28 min 29 s of wall time and
-166.6 min of CPU time on 8 cores, 16.6 min over the 150 min that the plan allows, so the budget stays pending
-(Sign-off run times).
+166.6 min of CPU time on 8 cores, and the final run of commit 7cf23b4, with the drawn blocks' configurations
+beside the read path's, 25 min 42 s and 165.5 min, 15.5 min over the 150 min that the plan allows, so the
+budget stays pending (Sign-off run times).
 
 The datasheet (doc/datasheet.rst) gives every row with its conditions, the model, the helper data, the
 sequencer's interface and the main curves.
