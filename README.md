@@ -232,7 +232,7 @@ Two commands set up and run everything from a clone:
 | `make die` | reads all 128 identity bits of one sample die (mismatch seed 7) through fl_top on the schematics at the typical corner, with TRIM at the code that the balance finds on the model from D and O measured on the same netlist and seed, and prints the identity in hex, the share of ones, each bit's margin and read error, and the die's helper data at the recommended M and N (T, the dark mask and the kept identity), in 26 min of wall time and 45 CPU-min with 3 workers, most of it the 128 operating points of the one measuring session (`SEED=`, `JOBS=` and `ROWS=` choose others) |
 | `make test` | draws fl_sa, the tile, the array and the ladder, runs the unit tests, then `signoff run` whole on signoff/ferlatch.toml and, beside it, on signoff/sa.toml, signoff/cell.toml and signoff/ladder.toml, whose logs follow the read path's |
 
-Seed 7 (`make die` on commit 75ced48, 25 min 58 s of wall time and 45.2 CPU-min with 3 workers) measures O of
+Seed 7 (`make die` on commit 75ced48, not run again since the tile became a pair, whose netlist draws the mismatch in another order, 25 min 58 s of wall time and 45.2 CPU-min with 3 workers) measures O of
 +1.408 mV and a step of 0.672 mV, balances at T = -1 and reads the identity c71243e99cddeae322eb3cbc9d841faf
 (bit row x 8 + col of weight 2^bit), 0.547 of the bits ones. The sampled noise is the model's, 0.538 mV rms
 from .noise of the sampling network and the latch's estimate. Two bits read against the model's sign(D + O + T
