@@ -24,12 +24,20 @@ def ports():
     return names
 
 
+def array_lines():
+    """Each line of the array with the tile port that it joins and how many tiles it joins."""
+    found = []
+    for c in range(COLUMNS):
+        found += [(f"bla{c}", "bla", ROWS), (f"blb{c}", "blb", ROWS), (f"colb{c}", "colb", ROWS)]
+    found += [(f"row{r}", "row", COLUMNS) for r in range(ROWS)]
+    return found + [("skewa", "skewa", ROWS * COLUMNS), ("skewb", "skewb", ROWS * COLUMNS)]
+
+
 def loads(path=WIRES):
     """{line: load in fF} of every line of the array, from the extraction's table."""
     text = Path(path).read_text().splitlines()
     table = {row["line"]: float(row["load_ff"]) for row in csv.DictReader(line for line in text if not line.startswith("#"))}
-    lines = [f"{side}{c}" for c in range(COLUMNS) for side in ("bla", "blb", "colb")]
-    lines += [f"row{r}" for r in range(ROWS)] + ["skewa", "skewb"]
+    lines = [line for line, _, _ in array_lines()]
     missing = [line for line in lines if line not in table]
     if missing:
         raise ValueError(f"{path} has no load for {', '.join(missing)}")

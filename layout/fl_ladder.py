@@ -13,7 +13,7 @@ import sys
 import gdstk
 import numpy
 
-from fl_sa import Kit, label, pad, place, rect, snap, write
+from fl_sa import Kit, hline, label, pad, place, rect, snap, vline, write
 
 TAPS = 32
 GROUP = 8
@@ -132,14 +132,6 @@ def contact_column(cell, x, y0, y1):
     bottom = (y0 + y1) / 2 - (count - 1) * 0.25
     for i in range(count):
         pad(cell, "Cont", x, bottom + 0.5 * i, 0.16, 0.16)
-
-
-def vline(cell, layer, x, y0, y1, width=0.2):
-    rect(cell, layer, x - width / 2, min(y0, y1) - 0.145, x + width / 2, max(y0, y1) + 0.145)
-
-
-def hline(cell, layer, x0, x1, y, width=0.2):
-    rect(cell, layer, min(x0, x1) - 0.145, y - width / 2, max(x0, x1) + 0.145, y + width / 2)
 
 
 def gate_stack(cell, x, y, upper=True):
